@@ -28,7 +28,7 @@ def reg(name, nunits, vr, ndiodes, vout_nom, P):
     out.append(string("RF", 8, "ir", "vr", 0.35, 250))
     for i in range(4):
         out.append(f"XCf{i+1} vr vee sky130_fd_pr__cap_mim_m3_1 w={P['cf_w']} l={P['cf_w']}")
-    out.append(f"* --- pass PMOS: W={P['wp']} L=0.5 at ss, 70 C, 1 mA, 0.42 V across it: VSG 1.17 V,\n*     VTH 0.91 V, overdrive 0.25 V (limit 0.35 V); gate capacitance about 0.3 pF")
+    out.append(f"* --- pass PMOS: W={P['wp']} L=0.5, {P['pass_note']}")
     out.append(pm("Mpass","vout","gate","avdd","avdd",P['wp'],0.5))
     out.append(f"* --- divider: {ndiodes} equal PMOS diodes, each in its own n-well with body on its source;")
     out.append(f"*     W={P['wd']} L={P['ld']} ({P['wd']*P['ld']} um2 of gate each, against flicker): {P['idiv']} at VSG = vr at tt")
@@ -43,9 +43,11 @@ def reg(name, nunits, vr, ndiodes, vout_nom, P):
         out.append(f"XCff{i+1} {s} {d} sky130_fd_pr__cap_mim_m3_1 w={P['cff_w']} l={P['cff_w']}")
     out.append(f".ends {name}")
     return "\n".join(out)+"\n"
-P=dict(cres_pf=20,cres_w=100,cf_each=12.5,cf_w=79,wp=400,wd=24,ld=16,cff_pf=1,cff_w=22.4,idiv='2.9 uA')
+P=dict(cres_pf=20,cres_w=100,cf_each=12.5,cf_w=79,wp=400,wd=24,ld=16,cff_pf=1,cff_w=22.4,idiv='2.9 uA',
+       pass_note="the VCC regulator's size: about 2 V across it at 4.75 V,\n*     so it never nears triode; gate capacitance about 0.3 pF")
 import os
 d=sys.argv[1] if len(sys.argv)>1 else "."
 open(os.path.join(d,"reg_vreset.spice"),"w").write(reg("reg_vreset",54,1.35,2,2.70,P))
 P['idiv']='3.8 uA'
+P['pass_note']="at ss, 70 C, 4.75 V, 1 mA with 0.42 V across it: VSG 1.17 V,\n*     VTH 0.91 V, overdrive 0.25 V (limit 0.35 V); gate capacitance about 0.3 pF"
 open(os.path.join(d,"reg_vcc.spice"),"w").write(reg("reg_vcc",56,1.40,3,4.20,P))

@@ -81,8 +81,8 @@ XCf1 vr vee sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 XCf2 vr vee sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 XCf3 vr vee sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 XCf4 vr vee sky130_fd_pr__cap_mim_m3_1 w=79 l=79
-* --- pass PMOS: W=400 L=0.5 at ss, 70 C, 1 mA, 0.42 V across it: VSG 1.17 V,
-*     VTH 0.91 V, overdrive 0.25 V (limit 0.35 V); gate capacitance about 0.3 pF
+* --- pass PMOS: W=400 L=0.5, the VCC regulator's size: about 2 V across it at 4.75 V,
+*     so it never nears triode; gate capacitance about 0.3 pF
 XMpass vout gate avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 ad={400*0.29} as={400*0.29} pd={2*(400+0.29)} ps={2*(400+0.29)} nf=1
 * --- divider: 2 equal PMOS diodes, each in its own n-well with body on its source;
 *     W=24 L=16 (384 um2 of gate each, against flicker): 2.9 uA at VSG = vr at tt
