@@ -37,6 +37,7 @@ netlists:
 	python3 blocks/gen_ea_fc.py $(GEN)/ea_fc.spice
 	python3 blocks/gen_regulators.py $(GEN)
 	python3 blocks/gen_ref_core.py $(GEN)/ref_core.spice
+	python3 benches/gen_loop_top.py blocks/cravix.spice $(GEN)/loop_top.spice
 
 # The test command: build what is built from source, then every configuration in signoff/ (the locked
 # limits files are included by them, not run).
