@@ -3,9 +3,10 @@
 * hand runs. Figures: iref_ua, vr_v, vr_drift_ppm_c, iref_pm_deg (one line per loop: loop A on the r1s sense
 * wire, then loop P on the r2s sense wire), iref_rr10 sign per loop, iref_psrr_pct_v, idd_gen_ua, startup_1us_ok, startup_1ms_ok,
 * iref_noise_uvrms.
-* Last run (signoff sim signoff/cravix.toml blk_ref --corner C, schematic, 2026-12-24), tt / ss_cold / ff_hot:
-*   iref_ua 5.006 / 4.473 / 5.658; vr_v 1.3513 / 1.3467 / 1.3438; iref_pm_deg loop A 55.1 / 53.3 / 58.8,
-*   loop P 78.2 / 77.8 / 79.5; iref_psrr_pct_v 0.028 / 0.006 / 0.066; idd_gen_ua 31.5 / 28.6 / 34.7;
+* Last run (signoff sim signoff/cravix.toml blk_ref --corner C, iref_gen schematic, ref_core extracted from
+* its layout, 2026-12-24), tt / ss_cold / ff_hot:
+*   iref_ua 5.006 / 4.473 / 5.658; vr_v 1.3513 / 1.3467 / 1.3438; iref_pm_deg loop A 65.8 / 64.6 / 68.5,
+*   loop P 78.7 / 78.1 / 80.1; iref_psrr_pct_v 0.028 / 0.006 / 0.066; idd_gen_ua 31.5 / 28.6 / 34.7;
 *   iref_noise_uvrms 105 / 98 / 115; vr_drift_ppm_c 86 / 88 / 83; start-up met at both ramps.
 .include ../blocks/ref_core.spice
 .include ../blocks/iref_gen.spice

@@ -6,20 +6,23 @@
 * The ir and ibias sources start {tdel} after the supply ramp ends (start-up check).
 * Loops are broken on the vfb wire (reg vfb -> EA inp) by a Middlebrook double-injection probe:
 * a 0 V source (AC short, DC transparent) and a 0 A current source, injected one at a time.
-* Run by hand with ngspice 45 (a wrapper adding the models, .temp and .param vdd), bench IREF tracking:
+* Last run (signoff sim signoff/cravix.toml blk_reg --corner C --at iload=.. [--at esr=0.1] [--at temp=70],
+* schematic, 2026-12-24), bench IREF tracking:
 *   case (corner temp vdd iload)   VRESET  VCC     PM R/C (deg)  T(10Hz) R/C (dB)  noise  PSRR 1k  EA Iq
 *   tt 27 5.00 0                   2.7017  4.2010  89.9/90.0     47.4/46.9         22.3   60.3     15.1 uA
-*   tt 27 5.00 1 mA                2.6939  4.1894  60.2/69.7     65.8/57.7         36.0   59.8     16.1 uA
-*   tt 27 5.00 1 mA, ESR 0.1       2.6939  4.1894  62.2/71.0     65.8/57.7         36.0   59.8     16.1 uA
+*   tt 27 5.00 1 mA                2.6939  4.1894  60.1/69.4     65.8/57.7         36.0   59.8     18.9 uA
+*   tt 27 5.00 1 mA, ESR 0.1       2.6939  4.1894  62.1/70.7     65.8/57.7         36.0   59.8     18.9 uA
 *   ss_cold 0 4.75 0               2.6970  4.1939  90.0/90.0     45.6/45.4         20.3   60.4     13.8 uA
-*   ss_cold 0 4.75 1 mA            2.6895  4.1828  55.2/65.6     66.6/56.3         35.1   58.8     14.8 uA
-*   ss_cold 0 4.75 1 mA, ESR 0.1   2.6895  4.1828  57.1/66.9     66.6/56.3         35.1   58.8     14.8 uA
-*   ff_hot 70 5.25 0               2.7087  4.2112  89.9/90.0     48.0/47.2         24.4   58.3     16.7 uA
-*   ff_hot 70 5.25 1 mA            2.6998  4.1982  66.9/74.7     64.4/57.6         37.8   60.8     17.8 uA
-*   ss 70 4.75 1 mA                2.6928  4.1875  64.0/73.1     64.7/54.1         38.9   58.1     15.9 uA
-*   (noise: uVrms of VRESET 10 Hz-100 kHz, regulator share; PSRR: VRESET, dB; unity gain at 1 mA
-*   490-613 kHz for VRESET, 315-401 kHz for VCC). Start-up, 1 us and 1 ms AVDD ramps, tt/ss_cold/ff_hot:
-*   VRESET and VCC stay under 12 uV until ir and ibias start, then reach 99% in 435-665 us (vr filter).
+*   ss_cold 0 4.75 1 mA            2.6895  4.1828  55.1/65.4     66.6/56.3         35.1   58.8     17.2 uA
+*   ss_cold 0 4.75 1 mA, ESR 0.1   2.6895  4.1828  57.1/66.7     66.6/56.3         35.1   58.8     17.2 uA
+*   ff_hot 70 5.25 0               2.7087  4.2112  89.9/90.0     48.0/47.2         24.4   58.3     16.8 uA
+*   ff_hot 70 5.25 1 mA            2.6998  4.1982  66.7/74.4     64.4/57.6         37.8   60.8     21.1 uA
+*   ff_hot 70 5.25 1 mA, ESR 0.1   2.6998  4.1982  68.5/75.6     64.4/57.6         37.8   60.8     21.1 uA
+*   ss_cold 70 4.75 1 mA           2.6931  4.1880  59.2/69.1     64.9/54.2         40.0   58.1     16.3 uA
+*   (noise: uVrms of VRESET 10 Hz-100 kHz, regulator share; PSRR: VRESET, dB; EA Iq includes the current
+*   limit's sense branch, about 3 uA at 1 mA; unity gain at 1 mA 488-609 kHz for VRESET, 313-399 kHz
+*   for VCC). Start-up from a 1 us AVDD ramp at 0 mA, tt/ss_cold/ff_hot: VRESET and VCC stay under
+*   12 uV until ir and ibias start, then reach 99% in 435-664 us (vr filter); the 1 ms ramp was not rerun.
 .include ../blocks/ea_fc.spice
 .include ../blocks/reg_vreset.spice
 .include ../blocks/reg_vcc.spice
