@@ -1,62 +1,106 @@
 # ==============================================================================
 # gen_loop_top.py: the top level with its loop wires opened
 # ==============================================================================
-# Writes benches/loop_top.spice from blocks/cravix.spice. The loop bench needs a probe in four wires that
-# lie inside the top level, so this script copies the top level line for line, wire loads included, and
-# gives each of those wires a second net at its receiving pin, brought out as a port.
+# Writes benches/loop_top.spice from blocks/cravix.spice. The loop benches need a probe in wires that
+# lie inside the top level, so this script copies the top level line for line, wire loads included,
+# and brings each of those wires out as two ports.
 # Run: python3 benches/gen_loop_top.py blocks/cravix.spice benches/loop_top.spice
 import sys
 
-# Opened wires: instance, pin position after the name, net that must be there, net of the receiving side
-OPENED = [
+TOP = "cravix"
+
+# cravix_loop: each regulator's and reference loop's wire gets a second net at its receiving pin.
+# Entries: instance, pin position after the name, net that must be there, net of the receiving side.
+LOOP_WIRES = [
     ("xea1",  2,  "vfb_reset", "vfb_reset_ea"),   # VRESET loop: diode stack to the error amplifier's inp
     ("xea2",  2,  "vfb_vcc",   "vfb_vcc_ea"),     # VCC loop
     ("xiref", 11, "r1p",       "r1p_sense"),      # reference loop A: R1's top to amplifier A (r1s)
     ("xiref", 12, "r2p",       "r2p_sense"),      # reference loop P: R2's top to amplifier P (r2s)
 ]
-TOP, PROBED = "cravix", "cravix_loop"
+
+# cravix_limit: each error amplifier replaced by its copy with the current-limit loop opened
+# (benches/ea_fc_open.spice). Entries: instance, cell, opened cell, the two nets of its opened wire.
+LIMIT_CELLS = [
+    ("xea1", "ea_fc", "ea_fc_open", "sn_reset", "sn_reset_gate"),
+    ("xea2", "ea_fc", "ea_fc_open", "sn_vcc",   "sn_vcc_gate"),
+]
 
 
-def open_wires(lines):
-    out, opened, inside = [], set(), False
+def top_level(lines):
+    body, inside = [], False
     for line in lines:
         words = line.split()
-        if not inside and words[:2] != [".subckt", TOP]:
-            continue
         if words[:2] == [".subckt", TOP]:
             inside = True
-            ports = [net for _, _, net, _ in OPENED] + [new for _, _, _, new in OPENED]
-            line = " ".join([".subckt", PROBED] + words[2:] + ports)
-        elif words[:2] == [".ends", TOP]:
+        if inside:
+            body.append(line)
+        if words[:2] == [".ends", TOP]:
             inside = False
-            line = f".ends {PROBED}"
-        elif inside and words and not line.startswith("*"):
-            for number, (instance, pin, net, new) in enumerate(OPENED):
-                if words[0] == instance:
-                    if words[pin + 1] != net:
-                        sys.exit(f"gen_loop_top: {instance} pin {pin} is {words[pin + 1]}, expected {net}")
-                    words[pin + 1] = new
-                    opened.add(number)
-                    line = " ".join(words)
-        out.append(line)
-    if inside or not out:
+            break
+    if inside or not body:
         sys.exit(f"gen_loop_top: no complete .subckt {TOP} in the top level")
-    if len(opened) != len(OPENED):
-        sys.exit("gen_loop_top: not every opened wire was found in the top level")
-    return out
+    return body
+
+
+def copy_with(body, name, ports, change):
+    out, done = [], set()
+    for line in body:
+        words = line.split()
+        if words[:2] == [".subckt", TOP]:
+            line = " ".join([".subckt", name] + words[2:] + ports)
+        elif words[:2] == [".ends", TOP]:
+            line = f".ends {name}"
+        elif words and not line.startswith("*"):
+            changed = change(words, done)
+            if changed:
+                line = " ".join(changed)
+        out.append(line)
+    return out, done
+
+
+def open_loop_wires(words, done):
+    hit = False
+    for number, (instance, pin, net, new) in enumerate(LOOP_WIRES):
+        if words[0] == instance:
+            if words[pin + 1] != net:
+                sys.exit(f"gen_loop_top: {instance} pin {pin} is {words[pin + 1]}, expected {net}")
+            words[pin + 1] = new
+            done.add(number)
+            hit = True
+    return words if hit else None
+
+
+def open_limit_loops(words, done):
+    for number, (instance, cell, opened, net, gate) in enumerate(LIMIT_CELLS):
+        if words[0] == instance:
+            if words[-1] != cell:
+                sys.exit(f"gen_loop_top: {instance} is a {words[-1]}, expected {cell}")
+            done.add(number)
+            return words[:-1] + [net, gate, opened]
+    return None
 
 
 def main(source, target):
-    lines = open(source).read().splitlines()
-    body = open_wires(lines)
+    body = top_level(open(source).read().splitlines())
+
+    ports = [net for _, _, net, _ in LOOP_WIRES] + [new for _, _, _, new in LOOP_WIRES]
+    loop, done = copy_with(body, "cravix_loop", ports, open_loop_wires)
+    if len(done) != len(LOOP_WIRES):
+        sys.exit("gen_loop_top: not every loop wire was found in the top level")
+
+    ports = [net for *_, net, _ in LIMIT_CELLS] + [gate for *_, gate in LIMIT_CELLS]
+    limit, done = copy_with(body, "cravix_limit", ports, open_limit_loops)
+    if len(done) != len(LIMIT_CELLS):
+        sys.exit("gen_loop_top: not every error amplifier was found in the top level")
+
     head = [
         "* " + "=" * 98,
-        "* loop_top.spice: top level with the four loop wires opened",
+        "* loop_top.spice: top level with its loop wires opened",
         "* " + "=" * 98,
         f"* Generated by benches/gen_loop_top.py from {source}; edit the top level, not this file.",
         "",
     ]
-    open(target, "w").write("\n".join(head + body) + "\n")
+    open(target, "w").write("\n".join(head + loop + [""] + limit) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,96 @@
+* Cravix limit bench: phase margin of each regulator's current-limit loop
+* ==================================================================================================
+* limit.sp: current-limit loop margins with the outputs forced low
+* ==================================================================================================
+.include loop_top.spice
+.include ea_fc_open.spice
+.include board.spice
+
+.param vdd=5 esr=0.01 vcol=2.5 rforce=1 frac=0
+.param lr_v=0 lr_i=0 lc_v=0 lc_i=0
+
+* ---- Supply, board, outputs forced to frac of nominal through rforce
+vsup    avdd_s 0 dc {vdd}
+rsup    avdd_s avdd 1
+vcolsrc vcol 0 dc {vcol}
+xboard  vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
+rfr     vreset fr_n {rforce}
+vfr     fr_n 0 dc {frac*2.70}
+rfc     vcc fc_n {rforce}
+vfc     fc_n 0 dc {frac*4.20}
+
+* ---- Top level, each limit loop opened at the gate of its clamp
+xdut avdd 0 vreset vcc vref ib0 ib1 sn_r_a sn_c_a sn_r_b sn_c_b cravix_limit
+
+* ---- Double-injection probes (Middlebrook), one drive at a time
+* The a side is the sense node, the b side the clamp's gate. A margin is printed only where T at 10 Hz
+* is a positive real gain above 10 dB, that is, where the limit is in control.
+vpl_r sn_r_b sn_r_a dc 0 ac {lr_v}
+ipl_r 0 sn_r_a dc 0 ac {lr_i}
+vpl_c sn_c_b sn_c_a dc 0 ac {lc_v}
+ipl_c 0 sn_c_a dc 0 ac {lc_i}
+
+.control
+save v(sn_r_a) v(sn_r_b) i(vpl_r) v(sn_c_a) v(sn_c_b) i(vpl_c) i(vfr) i(vfc)
+foreach level 0 0.9
+  alterparam frac=$level
+  reset
+  op
+  let vreset_force_ma = i(vfr)*1e3
+  let vcc_force_ma = i(vfc)*1e3
+  print vreset_force_ma vcc_force_ma
+
+* ---- VRESET limit loop
+  alterparam lr_v=1
+  reset
+  ac dec 20 10 1g
+  let tv = -v(sn_r_a)/v(sn_r_b)
+  set vplot = $curplot
+  alterparam lr_v=0
+  alterparam lr_i=1
+  reset
+  ac dec 20 10 1g
+  let ib = -i(vpl_r)
+  let ti = (1-ib)/ib
+  let t = ({$vplot}.tv*ti-1)/({$vplot}.tv+ti+2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let t10 = real(t[0])
+  let t10_db = tdb[0]
+  print t10 t10_db
+  if t10 > 3.16
+    meas ac fl_r when tdb=0 fall=1
+    meas ac pl_r find tph at=$&fl_r
+    let vreset_limit_pm_deg = 180 + pl_r
+    print vreset_limit_pm_deg
+  end
+  alterparam lr_i=0
+
+* ---- VCC limit loop
+  alterparam lc_v=1
+  reset
+  ac dec 20 10 1g
+  let tv = -v(sn_c_a)/v(sn_c_b)
+  set vplot = $curplot
+  alterparam lc_v=0
+  alterparam lc_i=1
+  reset
+  ac dec 20 10 1g
+  let ib = -i(vpl_c)
+  let ti = (1-ib)/ib
+  let t = ({$vplot}.tv*ti-1)/({$vplot}.tv+ti+2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let t10 = real(t[0])
+  let t10_db = tdb[0]
+  print t10 t10_db
+  if t10 > 3.16
+    meas ac fl_c when tdb=0 fall=1
+    meas ac pl_c find tph at=$&fl_c
+    let vcc_limit_pm_deg = 180 + pl_c
+    print vcc_limit_pm_deg
+  end
+  alterparam lc_i=0
+end
+.endc
+.end
