@@ -34,13 +34,64 @@ tran noise: args
 GEN := $(BUILD)/gen
 netlists:
 	mkdir -p $(GEN)
-	python3 blocks/gen_ea_fc.py $(GEN)/ea_fc.spice
+	python3 blocks/gen_ea_fc.py $(GEN)/ea_fc.spice $(GEN)/ea_fc_open.spice
 	python3 blocks/gen_regulators.py $(GEN)
 	python3 blocks/gen_ref_core.py $(GEN)/ref_core.spice
 	python3 benches/gen_loop_top.py blocks/cravix.spice $(GEN)/loop_top.spice
 
 # The test command: build what is built from source, then every configuration in signoff/ (the locked
 # limits files are included by them, not run).
-check: netlists
+check: netlists layout
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# ---- Crossings of the ranges (outside CI) ----
+# Every block's shortest bench, the start-up, the supply rejection and the dc bench with its
+# mismatch samples, once at each crossing of process, passives, supply and temperature. The state
+# of the netlists and benches that the run used is written beside its report.
+CROSSINGS      := signoff/sweep/crossings_sweep.toml
+CROSSINGS_OUT  := $(BUILD)/crossings
+CROSSINGS_JOBS ?= 2
+
+.PHONY: crossings
+crossings:
+	@status=0; $(SIGNOFF) run $(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT) || status=$$?; \
+	  mkdir -p $(CROSSINGS_OUT); \
+	  { date -u '+%F %T UTC'; git status --short blocks benches signoff; md5sum blocks/*.spice benches/*.sp; } \
+	    > $(CROSSINGS_OUT)/state.txt; \
+	  if [ -f $(CROSSINGS_OUT)/spec/table.md ]; then cat $(CROSSINGS_OUT)/spec/table.md; fi; exit $$status
+
+# ---- Drawn reference core ----
+# layout    draws ref_core with the kit's device generators into build/mag (Magic, batch)
+# lvs       matches the drawn core (netgen), then runs dc and noise with the extracted core
+# core-png  doc/ref_core.png from the GDS that the match writes
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+JOBS    ?= 2
+CORE    := signoff/ref_core.toml
+
+.PHONY: layout lvs core-png
+
+# Magic in batch exits 0 after a script error, so the cells' presence is the test of the run.
+layout:
+	mkdir -p $(BUILD)/mag
+	rm -f $(BUILD)/mag/*.mag
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ref_core.tcl < /dev/null > $(BUILD)/mag/magic.log 2>&1 \
+	  || { cat $(BUILD)/mag/magic.log; exit 1; }
+	@! grep -q '^Error' $(BUILD)/mag/magic.log && test -s $(BUILD)/mag/ref_core.mag \
+	  && ls $(BUILD)/mag/sky130_fd_pr__res_high_po_1p41_*.mag > /dev/null \
+	  || { cat $(BUILD)/mag/magic.log; echo "error: layout/ref_core.tcl did not write $(BUILD)/mag" >&2; exit 1; }
+
+# The whole-circuit benches see the drawn core only where $(CONFIG) gives ref_core its layout.
+LVS_OUT ?= $(BUILD)/lvs
+lvs: args layout
+	$(SIGNOFF) extract $(CORE) ref_core
+	@python3 -c 'import sys, tomllib; c = tomllib.load(open(sys.argv[1], "rb")); \
+	  sys.exit(0 if any(e.get("name") == "ref_core" and e.get("layout") for e in c.get("cell", [])) else \
+	  "error: " + sys.argv[1] + " gives ref_core no layout, so dc and noise would run its schematic")' $(CONFIG)
+	$(SIGNOFF) sim $(CONFIG) dc --corner $(CORNER) $(AT) -j $(JOBS) --out $(LVS_OUT)/dc
+	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER) $(AT) -j $(JOBS) --out $(LVS_OUT)/noise
+
+core-png: layout
+	$(SIGNOFF) extract $(CORE) ref_core
+	klayout -zz -r layout/plot_core.py -rd gds=$(BUILD)/extracted/ref_core.gds -rd png=doc/ref_core.png

@@ -1,23 +1,13 @@
 * blk_mirror: bias_mirror with its real neighbours' loads
-* Block bench of bias_mirror (block 5 of the specification). The reference generator is replaced by
-* a bench stand-in: a 5 uA sink into a diode-connected output-setting P_U stack (2 series x 2
-* parallel, W=15 L=20) under a P_C (W=10 L=2) whose gate pbc comes from a second 5 uA sink into a
-* diode-connected low-W/L PMOS (W=1.2 L=20: VSG 3.58 V at tt, 3.58 V ss_cold, 3.63 V ff_hot) from AVDD.
-* Loads as the neighbours: ir_reset into 54 and ir_vcc into 56 reference-resistor unit segments
-* (R0, R_VCC), ib_ea1/2 from diode-connected PMOS at AVDD (the EA's ibias device), VREF 10 pF,
-* IB0/IB1 through 1 kOhm from one column-line source swept 0.2 to 4.6 V, judged at the pin itself.
-* Prints: ir_reset_ua, ir_vcc_ua, vref_v, iq_ua (the block's own AVDD current, through vblk),
-* ir_reset_rout_mohm (|v/i| at 1 kHz of a 1 V AC source between the pin and R0),
-* ib0_ua and ib1_ua at 2.5 V on the pin, ib0_change_pct and ib1_change_pct ((max-min)/min over
-* pin 0.6 to 4.5 V), ib0_vknee_v (pin voltage where IB0 is 0.5% below its 2.5 V value, from the
-* low side) and ib0_isub_na (impact-ionisation substrate current of IB0's 18 devices at 4.5 V on
-* the pin, read from each device's operating point, @m...[isub]).
-* Run by hand in ngspice 45 (a wrapper adding the kit's .lib, .param vdd and .temp) at tt,
-* ss_cold and ff_hot, and at ff_hot with iref=5.75u; not yet run through the sign-off tool.
+* The reference generator is a bench stand-in built as iref_gen's own gate-line devices: a sink of
+* {iref} into one P_U (2 series x 2 parallel W=15 L=20, the same W/L) under its P_C (W=20 L=4), and
+* {iref}/5 into the pbc diode (W=0.75 L=20). {iref} follows 1/R of a replica unit segment, as IREF
+* does at every resistor corner ({irtrack}=0 holds it at 5 uA). Loads as the neighbours: ir_reset
+* into R0 (54 units), ir_vcc into R_VCC (56 units), ib_ea1/2 from the EA's diode-connected ibias
+* device, VREF 10 pF, IB0/IB1 through 1 kOhm from one column line swept 0.2 to 4.6 V, judged at
+* the pin. ib0_vknee_v is the pin voltage where IB0 is 0.5% below its value at 2.5 V.
 
-* iref: the reference current of the stand-in (5 uA nominal; a hand run may raise it to the
-* +15% that ff_hot's low resistors give)
-.param iref=5u
+.param iref=5u irtrack=1 runit_tt=4999.18
 
 .include ../blocks/bias_mirror.spice
 
@@ -27,14 +17,17 @@ rsup avdd_s avdd 1
 vblk avdd avdd_b 0
 
 * ---- reference stand-in (bench) ----
-ipb  pb  0 {iref}
+* bench sinks: {iref} scaled by R_unit(tt, 27 C)/R_unit(corner, temp), read from a replica segment
+vrsense rsense 0 dc 1
+xrsense rsense 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
+bpb  pb  0 i = {iref}*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
+bpbc pbc 0 i = {iref/5}*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
 xs1 avdd pb ss1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xs2 ss1  pb sc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xs3 avdd pb ss2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xs4 ss2  pb sc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
-xs5 pb  pbc sc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-ipbc pbc 0 {iref}
-xs6 pbc pbc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
+xs5 pb  pbc sc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+xs6 pbc pbc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1
 
 * ---- device under test ----
 xbm avdd_b 0 pb pbc ir_reset ir_vcc ib_ea1 ib_ea2 vref ib0 ib1 bias_mirror

@@ -1,6 +1,9 @@
 * Cravix ib bench: the column sinks IB0 and IB1 as their pins move from 0.6 to 4.5 V.
 * The column-line source sweeps behind 1 kOhm; each sink is judged at its own pin voltage:
 * ibN_change_pct = (max - min) / min over pin voltages 0.6 to 4.5 V, in %; ib0_ua with the pin at 2.5 V.
+* The sweep steps 50 mV and the two ends of the window are interpolated, so max and min include the
+* currents at exactly 0.6 and 4.5 V. Each sweep point starts its own gmin stepping under the sign-off's
+* settings, which made a 10 mV sweep take about 4 min a run.
 * ib0_isub_na: the impact-ionisation (substrate) current of IB0's 18 sink devices (six units of splitter,
 * cascode and sink) with its pin at 4.5 V, summed from each device's operating point (needs the schematic).
 * Whole circuit, every block as transistors.
@@ -23,7 +26,7 @@ save @m.xdut.xbm.x0c3.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xbm.x0c2.msky1
 save @m.xdut.xbm.x0d3.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xbm.x0d2.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xbm.x0d1.msky130_fd_pr__nfet_g5v0d10v5[isub]
 save @m.xdut.xbm.x0e3.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xbm.x0e2.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xbm.x0e1.msky130_fd_pr__nfet_g5v0d10v5[isub]
 save @m.xdut.xbm.x0f3.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xbm.x0f2.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xbm.x0f1.msky130_fd_pr__nfet_g5v0d10v5[isub]
-dc vcolsrc 0.5 4.6 0.01
+dc vcolsrc 0.5 4.6 0.05
 let i0 = (v(vcol)-v(ib0))*1e3
 let i1 = (v(vcol)-v(ib1))*1e3
 * Column-line voltages at which each pin reaches 0.6 V and 4.5 V.
@@ -35,10 +38,19 @@ meas dc i0max max i0 from=$&a0 to=$&b0
 meas dc i0min min i0 from=$&a0 to=$&b0
 meas dc i1max max i1 from=$&a1 to=$&b1
 meas dc i1min min i1 from=$&a1 to=$&b1
+* Currents at the window's ends, interpolated between sweep points.
+meas dc i0lo find i0 at=$&a0
+meas dc i0hi find i0 at=$&b0
+meas dc i1lo find i1 at=$&a1
+meas dc i1hi find i1 at=$&b1
+let i0top = max(i0max, max(i0lo, i0hi))
+let i0bot = min(i0min, min(i0lo, i0hi))
+let i1top = max(i1max, max(i1lo, i1hi))
+let i1bot = min(i1min, min(i1lo, i1hi))
 meas dc c0 when v(ib0)=2.5 cross=1
 meas dc ib0_ua find i0 at=$&c0
-let ib0_change_pct = (i0max-i0min)/i0min*100
-let ib1_change_pct = (i1max-i1min)/i1min*100
+let ib0_change_pct = (i0top-i0bot)/i0bot*100
+let ib1_change_pct = (i1top-i1bot)/i1bot*100
 * Substrate current of IB0's sink devices at 4.5 V on the pin, nA.
 let isub = 0*v(ib0)
 let isub = isub + @m.xdut.xbm.x0a3.msky130_fd_pr__nfet_g5v0d10v5[isub]

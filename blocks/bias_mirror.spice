@@ -22,8 +22,8 @@
 * Output-setting copies. Each: 4 P_U (W=15 L=20, the reference unit's size), 2 in series x 2 in
 * parallel, so W/L equals one P_U's and 5 uA flows; 1200 um2 of gate at gm/ID about 2.9 keeps one
 * copy pair near 0.1% (architecture, "Nominal values"). One cascode on pbc on top holds the units'
-* drains where the reference's are and gives the output resistance (block bench: about 11 GOhm at
-* 1 kHz at ir_reset; over 100 MOhm is needed for the regulators' supply rejection). All n-wells on
+* drains where the reference's are and gives the output resistance (block bench: about 3.4 GOhm at
+* 1 kHz at ir_reset, tt; over 100 MOhm is needed for the regulators' supply rejection). All n-wells on
 * avdd. The cascode is W=20 L=4, the W/L of the P_C unit (W=10 L=2) in the kit's next length bin:
 * at ss, 0 C the L=2 bin's impact-ionisation current reached 0.4% (ir_reset, |VDS| 1.2 V) to 3.4%
 * (VREF branch, |VDS| 2.1 V) of 5 uA and went straight to the output; the L=4 bin gives under 1 pA.
@@ -120,7 +120,7 @@ xnc2 ib_ea2 nsp ne2 vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=2
 * 5 uA, gm/ID 8.7 at tt: the 0.45 V compliance leaves no room for gm/ID 3 in two stacked devices)
 * diode-connected through its cascode N2 (W=20 L=2, VDSAT 0.09 V, gate ncb), so the reference N1
 * sees the same VDS as every sink's N1. Compliance (pin voltage where IB is 0.5% below its value
-* at 2.5 V): 0.35 V tt, 0.33 V ss_cold, 0.40 V ff_hot with IREF +15%.
+* at 2.5 V): 0.35 V tt, 0.31 V ss_cold, 0.40 V ff_hot (block bench, IREF following the resistors).
 * ---------------------------------------------------------------------------------------------
 xnr2 nb  ncb nr  vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 xnr1 nr  nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
