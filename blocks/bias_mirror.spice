@@ -1,66 +1,48 @@
-* bias_mirror: block 5 of the specification (bias mirror, VREF, IB0/IB1 column sinks).
-* Every output is one cascoded PMOS copy stage on the reference's gate lines pb (unit P_U gate)
-* and pbc (cascode P_C gate); see the architecture, "Cells and ports" and "Nominal values".
-*
-* Ports: avdd vee pb pbc ir_reset ir_vcc ib_ea1 ib_ea2 vref ib0 ib1
-*   ir_reset, ir_vcc  5 uA sourced into R0 / R_VCC of the regulators (nodes at 1.35 / 1.40 V)
-*   vref              5 uA into R3 (26 unit segments, 130 kOhm): 0.65 V, gates only
-*   ib_ea1, ib_ea2    5 uA each sunk out of the error amplifiers' ibias ports (near AVDD-1.3 V)
-*   ib0, ib1          30 uA each (6 x IREF) sunk from the column lines, 0.6 to 4.5 V
-* With pb at AVDD (reference off) every branch here is off: nothing flows.
-*
-* Devices: sky130_fd_pr__pfet/nfet_g5v0d10v5, W and L in um, ad=as=W*0.29, pd=ps=2*(W+0.29), nf=1.
-* No m=: each unit is its own instance.
-*
-* Supply current: four output-setting copies (ir_reset, ir_vcc, VREF, IB reference) and one bias
-* branch, 5 x 5 uA; benches/blk_mirror.sp measured 25.2 uA at tt (iq_ua). The EA sinks' 10 uA come
-* through the EAs' ibias ports and IB0/IB1's 60 uA from the column lines, not from AVDD here.
+* ================================================================================================
+* bias_mirror.spice: gate-line copies, VREF and the column sinks
+* ================================================================================================
 
 .subckt bias_mirror avdd vee pb pbc ir_reset ir_vcc ib_ea1 ib_ea2 vref ib0 ib1
 
-* ---------------------------------------------------------------------------------------------
-* Output-setting copies. Each: 4 P_U (W=15 L=20, the reference unit's size), 2 in series x 2 in
-* parallel, so W/L equals one P_U's and 5 uA flows; 1200 um2 of gate at gm/ID about 2.9 keeps one
-* copy pair near 0.1% (architecture, "Nominal values"). One cascode on pbc on top holds the units'
-* drains where the reference's are and gives the output resistance (block bench: about 3.4 GOhm at
-* 1 kHz at ir_reset, tt; over 100 MOhm is needed for the regulators' supply rejection). All n-wells on
-* avdd. The cascode is W=20 L=4, the W/L of the P_C unit (W=10 L=2) in the kit's next length bin:
-* at ss, 0 C the L=2 bin's impact-ionisation current reached 0.4% (ir_reset, |VDS| 1.2 V) to 3.4%
-* (VREF branch, |VDS| 2.1 V) of 5 uA and went straight to the output; the L=4 bin gives under 1 pA.
-* ---------------------------------------------------------------------------------------------
+* ------------------------------------------------------------------------------------------------
+* Output-setting copies
+* ------------------------------------------------------------------------------------------------
+* Each copy is four P_U in 2 series x 2 parallel, the same stack as the unit line in iref_gen, under one
+* cascode on pbc. The cascodes are in the L=4 bin because the L=2 bin's impact ionisation reached 3.4%
+* of 5 uA at ss, 0 C.
 
-* ir_reset: 5 uA into R0 of reg_vreset
-xpr1 avdd pb  rs1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+* ir_reset, into R0
+xpr1 avdd pb  rs1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1 $ 1200 um2 a copy, gm/ID 2.9: about 0.1% a pair
 xpr2 rs1  pb  rc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpr3 avdd pb  rs2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpr4 rs2  pb  rc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
-xpr5 ir_reset pbc rc avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+xpr5 ir_reset pbc rc avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ 3.4 GOhm out at 1 kHz
 
-* ir_vcc: 5 uA into R_VCC of reg_vcc
+* ir_vcc, into R_VCC
 xpv1 avdd pb  vs1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpv2 vs1  pb  vc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpv3 avdd pb  vs2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpv4 vs2  pb  vc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpv5 ir_vcc pbc vc avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 
-* VREF branch: 5 uA into R3
+* VREF branch, into R3
 xpf1 avdd pb  fs1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpf2 fs1  pb  fc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpf3 avdd pb  fs2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpf4 fs2  pb  fc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpf5 vref pbc fc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 
-* IB reference: 5 uA into the NMOS reference diode nb
+* IB reference, into the diode nb
 xpi1 avdd pb  is1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpi2 is1  pb  ic  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpi3 avdd pb  is2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpi4 is2  pb  ic  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpi5 nb   pbc ic  avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 
-* ---------------------------------------------------------------------------------------------
-* R3: 26 unit segments of the reference resistor (res_high_po w=1.41 l=20.5, about 5.0 kOhm each,
-* body on vee), the same unit as R1, R2, R0 and R_VCC so that VREF = R3*IREF tracks them.
-* ---------------------------------------------------------------------------------------------
+* ------------------------------------------------------------------------------------------------
+* R3, VREF = R3 x IREF
+* ------------------------------------------------------------------------------------------------
+* 25 unit segments of the reference resistor, the same unit as R0, R_VCC, R1 and R2.
 xr301 vref r3a vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 xr302 r3a  r3b vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 xr303 r3b  r3c vee sky130_fd_pr__res_high_po w=1.41 l=20.5
@@ -85,55 +67,40 @@ xr321 r3t  r3u vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 xr322 r3u  r3v vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 xr323 r3v  r3w vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 xr324 r3w  r3x vee sky130_fd_pr__res_high_po w=1.41 l=20.5
-xr325 r3x  r3y vee sky130_fd_pr__res_high_po w=1.41 l=20.5
-xr326 r3y  vee vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xr325 r3x vee vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 
-* ---------------------------------------------------------------------------------------------
-* Bias branch (VEE-referred): one P_U (5 uA; its drain sits near 3.7 V, above a cascode's reach,
-* so no P_C: |VDS| 1.04 V against VDSAT 0.52 V at ss_cold, 4.75 V) into two NMOS diodes.
-* Bottom, xnb1: ncb, about 1.26 V, the wide-swing cascode gate (VGS of a W/L=0.5 device = VGS of
-* the cascode N2 + 0.26-0.32 V of VDS for the sink's N1 over the three corners) and the EA sinks'
-* gate line. Top, xnb2 (W/L=0.075, large overdrive): nsp, 3.70-3.73 V at all three corners, the
-* splitter gate: with 4.5 V on a pin the splitter's source sits near 2.2 V and the sink devices
-* see 2.24-2.35 V (N3), 1.89-1.94 V (N2) and 0.26-0.32 V (N1) (impact ionisation stays near
-* 1 nA for 30 uA); at a low pin the splitter is in deep triode and drops a few mV.
-* ---------------------------------------------------------------------------------------------
-xpb1 nsp  pb  avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
-xnb2 nsp  nsp ncb  vee  sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-xnb1 ncb  ncb vee  vee  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-* decoupling of the two VEE-referred gate lines against column-line edges (about 1.8 pF each)
+* ------------------------------------------------------------------------------------------------
+* Bias branch and gate lines ncb, nsp
+* ------------------------------------------------------------------------------------------------
+* One P_U into two NMOS diodes. ncb (about 1.26 V) is the wide-swing cascode gate and the EA sinks' gate
+* line. nsp (3.70-3.73 V) holds each sink device under about 2.4 V with 4.5 V on a pin.
+xpb1 nsp  pb  avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1 $ no cascode: drain near 3.7 V
+xnb2 nsp  nsp ncb  vee  sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ W/L 0.075: nsp about 2.45 V above ncb
+xnb1 ncb  ncb vee  vee  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ W/L 0.5: cascode VGS plus 0.3 V for N1
+* decoupling of ncb and nsp against column-line edges
 xcsp nsp vee sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccb ncb vee sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* ---------------------------------------------------------------------------------------------
-* EA bias sinks: 1:1 copies of xnb1 (same W/L, gate ncb), each under a cascode on nsp that keeps
-* the sink's drain near 2.2 V (the ibias port sits near AVDD-1.3 V). Not output-setting: the sink
-* runs at 2.2 V of VDS against the diode's 1.26 V and gives 5.17-5.22 uA for 5 uA in the block bench.
-* ---------------------------------------------------------------------------------------------
-xne1 ne1    ncb vee vee sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xnc1 ib_ea1 nsp ne1 vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+* ------------------------------------------------------------------------------------------------
+* EA bias sinks
+* ------------------------------------------------------------------------------------------------
+xne1 ne1    ncb vee vee sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ 1:1 on xnb1, not output-setting
+xnc1 ib_ea1 nsp ne1 vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ holds the sink's drain near 2.2 V
 xne2 ne2    ncb vee vee sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 xnc2 ib_ea2 nsp ne2 vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
-* ---------------------------------------------------------------------------------------------
-* IB reference (wide-swing): N1 unit (W=50 L=20, 1000 um2, long for matching; VDSAT 0.17 V at
-* 5 uA, gm/ID 8.7 at tt: the 0.45 V compliance leaves no room for gm/ID 3 in two stacked devices)
-* diode-connected through its cascode N2 (W=20 L=2, VDSAT 0.09 V, gate ncb), so the reference N1
-* sees the same VDS as every sink's N1. Compliance (pin voltage where IB is 0.5% below its value
-* at 2.5 V): 0.35 V tt, 0.31 V ss_cold, 0.40 V ff_hot (block bench, IREF following the resistors).
-* ---------------------------------------------------------------------------------------------
-xnr2 nb  ncb nr  vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-xnr1 nr  nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+* ------------------------------------------------------------------------------------------------
+* IB reference, wide-swing
+* ------------------------------------------------------------------------------------------------
+xnr2 nb  ncb nr  vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ VDSAT 0.09 V: N1 sees a sink's VDS
+xnr1 nr  nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1 $ 1000 um2; gm/ID 8.7 for 0.45 V compliance
 
-* ---------------------------------------------------------------------------------------------
-* IB0 and IB1: six units each, 1:6 on the reference. Unit, from the pin down:
-*   N3 splitter W=10 L=2, gate nsp: triode at a low pin, source held near 2.2 V at a high pin
-*   N2 cascode  W=20 L=2, gate ncb: VDSAT about 0.1 V
-*   N1 sink     W=50 L=20, gate nb: the reference unit's size
-* ---------------------------------------------------------------------------------------------
-x0a3 ib0 nsp a0a vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-x0a2 a0a ncb b0a vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-x0a1 b0a nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+* ------------------------------------------------------------------------------------------------
+* IB0 and IB1, six units each
+* ------------------------------------------------------------------------------------------------
+x0a3 ib0 nsp a0a vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ splitter: source near 2.2 V at a high pin
+x0a2 a0a ncb b0a vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ wide-swing cascode
+x0a1 b0a nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1 $ sink, the reference unit's size
 x0b3 ib0 nsp a0b vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x0b2 a0b ncb b0b vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 x0b1 b0b nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1

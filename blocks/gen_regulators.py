@@ -47,7 +47,7 @@ P=dict(cres_pf=20,cres_w=100,cf_each=12.5,cf_w=79,wp=400,wd=24,ld=16,cff_pf=1,cf
        pass_note="the VCC regulator's size: about 2 V across it at 4.75 V,\n*     so it never nears triode; gate capacitance about 0.3 pF")
 import os
 d=sys.argv[1] if len(sys.argv)>1 else "."
-open(os.path.join(d,"reg_vreset.spice"),"w").write(reg("reg_vreset",54,1.35,2,2.70,P))
+open(os.path.join(d,"reg_vreset.spice"),"w").write(reg("reg_vreset",53,1.35,2,2.70,P))
 P['idiv']='3.8 uA'
 P['pass_note']="at ss, 70 C, 4.75 V, 1 mA with 0.42 V across it: VSG 1.17 V,\n*     VTH 0.91 V, overdrive 0.25 V (limit 0.35 V); gate capacitance about 0.3 pF"
-open(os.path.join(d,"reg_vcc.spice"),"w").write(reg("reg_vcc",56,1.40,3,4.20,P))
+open(os.path.join(d,"reg_vcc.spice"),"w").write(reg("reg_vcc",55,1.40,3,4.20,P))

@@ -8,13 +8,28 @@ xng pbc n3p vee vee sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.
 * --- amplifier P, PTAT loop
 xtp1 tp1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=18.75 l=20 ad=5.438 as=5.438 pd=38.08 ps=38.08 $ tail 5 uA from pa, not pb: no self path round loop P
 xtp2 tailp pbc tp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tail cascode on pbc
-xm1p n3p e_b tailp tailp sky130_fd_pr__pfet_g5v0d10v5 w=200 l=8 ad=58 as=58 pd=400.6 ps=400.6 $ 1600 um2: offset x27 to VRESET
-xm2p xp r2s tailp tailp sky130_fd_pr__pfet_g5v0d10v5 w=200 l=8 ad=58 as=58 pd=400.6 ps=400.6 $ Kelvin sense of R2's top
-xn3p n3p n3p vee vee sky130_fd_pr__nfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ load diode, also the start-up release sense
-xn4p xp n3p vee vee sky130_fd_pr__nfet_g5v0d10v5 w=13.8 l=20 ad=4.002 as=4.002 pd=28.18 ps=28.18 $ load mirror at 0.92 of n3p: sets loop P gain (about 25 dB)
-xnxp xp xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ takes the 8% difference
-xn5p pp xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24 $ width balances amplifier P at tt
-xn6p pb xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24 $ repeat of n5p: I_P into the pb diode
+xm1p n3p e_b tailp tailp sky130_fd_pr__pfet_g5v0d10v5 w=400 l=16 ad=116 as=116 pd=800.6 ps=800.6 $ 6400 um2: offset x27 to VRESET
+xm2p xp r2s tailp tailp sky130_fd_pr__pfet_g5v0d10v5 w=400 l=16 ad=116 as=116 pd=800.6 ps=800.6 $ Kelvin sense of R2's top
+xn3pa n3p n3p n3p_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ load diode, also the start-up release sense, 2x2 stack: four times the area
+xn3pb n3p_m1 n3p vee vee sky130_fd_pr__nfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xn3pc n3p n3p n3p_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xn3pd n3p_m2 n3p vee vee sky130_fd_pr__nfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xn4pa xp n3p n4p_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=13.8 l=20 ad=4.002 as=4.002 pd=28.18 ps=28.18 $ load mirror at 0.92 of n3p: sets loop P gain (about 25 dB), 2x2 stack: four times the area
+xn4pb n4p_m1 n3p vee vee sky130_fd_pr__nfet_g5v0d10v5 w=13.8 l=20 ad=4.002 as=4.002 pd=28.18 ps=28.18
+xn4pc xp n3p n4p_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=13.8 l=20 ad=4.002 as=4.002 pd=28.18 ps=28.18
+xn4pd n4p_m2 n3p vee vee sky130_fd_pr__nfet_g5v0d10v5 w=13.8 l=20 ad=4.002 as=4.002 pd=28.18 ps=28.18
+xnxpa xp xp nxp_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ takes the 8% difference, 2x2 stack: four times the area
+xnxpb nxp_m1 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xnxpc xp xp nxp_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xnxpd nxp_m2 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xn5pa pp xp n5p_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24 $ width balances amplifier P at tt, 2x2 stack: four times the area
+xn5pb n5p_m1 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
+xn5pc pp xp n5p_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
+xn5pd n5p_m2 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
+xn6pa pb xp n6p_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24 $ repeat of n5p: I_P into the pb diode, 2x2 stack: four times the area
+xn6pb n6p_m1 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
+xn6pc pb xp n6p_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
+xn6pd n6p_m2 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
 * --- line pp (I_P, about 3.2 uA at tt)
 xdp1 dp1 pp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ pp diode, L 20 as P_U
 xdp2 pp pbc dp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascoded diode, matches mp1 and qa1
@@ -29,18 +44,30 @@ xm1a n3a e_a taila taila sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 p
 xm2a xa r1s taila taila sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ Kelvin sense of R1's top
 xn3a n3a n3a vee vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ load diode
 xn4a xa n3a vee vee sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ load mirror at 0.3 of n3a: sets loop A gain (about 28 dB)
-xnxa xa xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ takes the difference
-xn5a pa xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04 $ width balances amplifier A at tt
-xn6a pb xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04 $ repeat of n5a: I_A into the pb diode
+xnxaa xa xa nxa_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ takes the difference, 2x2 stack: four times the area
+xnxab nxa_m1 xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xnxac xa xa nxa_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xnxad nxa_m2 xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xn5aa pa xa n5a_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04 $ width balances amplifier A at tt, 2x2 stack: four times the area
+xn5ab n5a_m1 xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04
+xn5ac pa xa n5a_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04
+xn5ad n5a_m2 xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04
+xn6aa pb xa n6a_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04 $ repeat of n5a: I_A into the pb diode, 2x2 stack: four times the area
+xn6ab n6a_m1 xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04
+xn6ac pb xa n6a_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04
+xn6ad n6a_m2 xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04
 * --- line pa (I_A, about 2.0 uA at tt)
 xda1 da1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ pa diode
 xda2 pa pbc da1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ its cascode
 xma1 ma1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ I_A into r1p (R1)
 xma2 r1p pbc ma1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-xqb1 qb1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=15.75 l=20 ad=4.567 as=4.567 pd=32.08 ps=32.08 $ Q_b at 2.1 x I_A: trims the PTAT term
-xqb2 e_b pbc qb1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ cascode
-* --- unit line pb: P_U under P_C carries IREF
-xu1 u1 pb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ P_U
+xqb1 qb1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=14.65 l=20 ad=4.249 as=4.249 pd=29.88 ps=29.88 $ Q_b at 1.95 x I_A: sets the PTAT share, flat over 0-70 C
+xqb2 e_b pbc qb1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=19.53 l=4 ad=5.664 as=5.664 pd=39.64 ps=39.64 $ cascode
+* --- unit line pb: four P_U under P_C carry IREF
+xu1a avdd pb us1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2 series x 2 parallel, as every copy: ratio 1 at every corner
+xu1b us1 pb u1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xu1c avdd pb us2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xu1d us2 pb u1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xu2 pb pbc u1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ P_C, pb at its drain
 * --- start-up
 * While off, pb sits at AVDD and run low, so ps lifts det and s1, s2 pull pb and pbc down. Once amplifier

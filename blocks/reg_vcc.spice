@@ -1,16 +1,16 @@
-* reg_vcc: PMOS-pass regulator, 4.2 V = 3 x vr, vr = 56 unit segments x IREF = 1.4 V
+* reg_vcc: PMOS-pass regulator, 4.2 V = 3 x vr, vr = 55 unit segments x IREF = 1.4 V
 * Ports: avdd vee ir vr vfb gate vout
 *   ir   5 uA from the cascoded PMOS copy in bias_mirror
 *   vr   filtered reference, to the EA's inverting input (inn) only: no DC current
 *   vfb  bottom diode's source, to the EA's non-inverting input (inp)
 *   gate pass PMOS gate, driven by the EA's output
-* The 56 unit lines of the reference resistor and the filter strings are a regular list,
+* The 55 unit lines of the reference resistor and the filter strings are a regular list,
 * typed out by blocks/gen_regulators.py: this file is generated; edit the script, not this file.
 * (The resistor is the same unit segment as every reference resistor of the design.)
 * Bench: benches/blk_reg.sp (each regulator with its own ea_fc), ngspice 45, tt/ss_cold/ff_hot,
 * 0 and 1 mA, ESR 10 and 100 mOhm: figures in that deck's header.
 .subckt reg_vcc avdd vee ir vr vfb gate vout
-* --- reference resistor: 56 x res_high_po w=1.41 l=20.5 (5.0 kOhm each at tt), ir to vee
+* --- reference resistor: 55 x res_high_po w=1.41 l=20.5 (5.0 kOhm each at tt), ir to vee
 XRV1 ir rv_1 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRV2 rv_1 rv_2 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRV3 rv_2 rv_3 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
@@ -65,8 +65,7 @@ XRV51 rv_50 rv_51 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRV52 rv_51 rv_52 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRV53 rv_52 rv_53 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRV54 rv_53 rv_54 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRV55 rv_54 rv_55 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRV56 rv_55 vee vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRV55 rv_54 vee vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 * --- charge reservoir on ir, 20 pF of cap_mim to vee (holds ir against gate/drain coupling)
 XCres ir vee sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * --- vr filter: Rf (8 x 250 kOhm = 2 MOhm, no DC current: vr feeds only a MOS gate) and

@@ -1,16 +1,16 @@
-* reg_vreset: PMOS-pass regulator, 2.7 V = 2 x vr, vr = 54 unit segments x IREF = 1.35 V
+* reg_vreset: PMOS-pass regulator, 2.7 V = 2 x vr, vr = 53 unit segments x IREF = 1.35 V
 * Ports: avdd vee ir vr vfb gate vout
 *   ir   5 uA from the cascoded PMOS copy in bias_mirror
 *   vr   filtered reference, to the EA's inverting input (inn) only: no DC current
 *   vfb  bottom diode's source, to the EA's non-inverting input (inp)
 *   gate pass PMOS gate, driven by the EA's output
-* The 54 unit lines of the reference resistor and the filter strings are a regular list,
+* The 53 unit lines of the reference resistor and the filter strings are a regular list,
 * typed out by blocks/gen_regulators.py: this file is generated; edit the script, not this file.
 * (The resistor is the same unit segment as every reference resistor of the design.)
 * Bench: benches/blk_reg.sp (each regulator with its own ea_fc), ngspice 45, tt/ss_cold/ff_hot,
 * 0 and 1 mA, ESR 10 and 100 mOhm: figures in that deck's header.
 .subckt reg_vreset avdd vee ir vr vfb gate vout
-* --- reference resistor: 54 x res_high_po w=1.41 l=20.5 (5.0 kOhm each at tt), ir to vee
+* --- reference resistor: 53 x res_high_po w=1.41 l=20.5 (5.0 kOhm each at tt), ir to vee
 XR01 ir r0_1 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 XR02 r0_1 r0_2 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 XR03 r0_2 r0_3 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
@@ -63,8 +63,7 @@ XR049 r0_48 r0_49 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 XR050 r0_49 r0_50 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 XR051 r0_50 r0_51 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 XR052 r0_51 r0_52 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
-XR053 r0_52 r0_53 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
-XR054 r0_53 vee vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR053 r0_52 vee vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 * --- charge reservoir on ir, 20 pF of cap_mim to vee (holds ir against gate/drain coupling)
 XCres ir vee sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * --- vr filter: Rf (8 x 250 kOhm = 2 MOhm, no DC current: vr feeds only a MOS gate) and
