@@ -3,7 +3,7 @@
 * {iref} into one P_U (2 series x 2 parallel W=15 L=20, the same W/L) under its P_C (W=20 L=4), and
 * {iref}/5 into the pbc diode (W=0.75 L=20). {iref} follows 1/R of a replica unit segment, as IREF
 * does at every resistor corner ({irtrack}=0 holds it at 5 uA). Loads as the neighbours: ir_reset
-* into R0 (54 units), ir_vcc into R_VCC (56 units), ib_ea1/2 from the EA's diode-connected ibias
+* into R0 (53 units), ir_vcc into R_VCC (55 units), ib_ea1/2 from the EA's diode-connected ibias
 * device, VREF 10 pF, IB0/IB1 through 1 kOhm from one column line swept 0.2 to 4.6 V, judged at
 * the pin. ib0_vknee_v is the pin voltage where IB0 is 0.5% below its value at 2.5 V.
 
@@ -56,13 +56,23 @@ x7 m6 m7 useg6
 x8 m7 m8 useg6
 x9 m8 b useg6
 .ends useg54
-* ir_reset: 1 V AC in series (0 V DC; also the current meter) into R0 = 54 units
+* ir_reset: 1 V AC in series (0 V DC; also the current meter) into R0 = 53 units
 vzr ir_reset r0top dc 0 ac 1
-xr0 r0top 0 useg54
-* ir_vcc into R_VCC = 56 units
+xr0a r0top r0m1 useg6
+xr0b r0m1 r0m2 useg6
+xr0c r0m2 r0m3 useg6
+xr0d r0m3 r0m4 useg6
+xr0e r0m4 r0m5 useg6
+xr0f r0m5 r0m6 useg6
+xr0g r0m6 r0m7 useg6
+xr0h r0m7 r0m8 useg6
+xr0i r0m8 r0m9 useg2
+xr0j r0m9 r0m10 useg2
+xr0k r0m10 0 useg
+* ir_vcc into R_VCC = 55 units
 vmv ir_vcc rvtop 0
 xrv1 rvtop rvm useg54
-xrv2 rvm 0 useg2
+xrv2 rvm 0 useg
 * EA ibias ports: diode-connected PMOS from AVDD
 xe1 ib_ea1 ib_ea1 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 xe2 ib_ea2 ib_ea2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1

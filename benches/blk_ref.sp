@@ -3,11 +3,6 @@
 * hand runs. Figures: iref_ua, vr_v, vr_drift_ppm_c, iref_pm_deg (one line per loop: loop A on the r1s sense
 * wire, then loop P on the r2s sense wire), iref_rr10 sign per loop, iref_psrr_pct_v, idd_gen_ua, startup_1us_ok, startup_1ms_ok,
 * iref_noise_uvrms.
-* Last run (signoff sim signoff/cravix.toml blk_ref --corner C, iref_gen schematic, ref_core extracted from
-* its layout, 2026-12-24), tt / ss_cold / ff_hot:
-*   iref_ua 5.006 / 4.473 / 5.658; vr_v 1.3513 / 1.3467 / 1.3438; iref_pm_deg loop A 65.8 / 64.6 / 68.5,
-*   loop P 78.7 / 78.1 / 80.1; iref_psrr_pct_v 0.028 / 0.006 / 0.066; idd_gen_ua 31.5 / 28.6 / 34.7;
-*   iref_noise_uvrms 105 / 98 / 115; vr_drift_ppm_c 86 / 88 / 83; start-up met at both ramps.
 .include ../blocks/ref_core.spice
 .include ../blocks/iref_gen.spice
 .param vdd=5
@@ -28,7 +23,7 @@ xcu2 cuc pb cu1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=3
 xcu3 cu3 pb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xcu4 cuc pb cu3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xcc vr pbc cuc avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* R0: 54 unit segments to vee; the current sense at its foot carries only the copy's current
+* R0: 53 unit segments to vee; the current sense at its foot carries only the copy's current
 xr0_1 vr r0_1 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 xr0_2 r0_1 r0_2 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 xr0_3 r0_2 r0_3 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
@@ -81,12 +76,11 @@ xr0_49 r0_48 r0_49 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 xr0_50 r0_49 r0_50 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 xr0_51 r0_50 r0_51 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 xr0_52 r0_51 r0_52 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
-xr0_53 r0_52 r0_53 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
-xr0_54 r0_53 r0b vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xr0_53 r0_52 r0b vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 vr0 r0b vee 0
-* IREF noise scaled as the specification's vr path: 2*R0 = 540 kOhm times the copy's noise current
+* IREF noise scaled as the specification's vr path: 2*R0 = 530 kOhm times the copy's noise current
 * (the current through R0 carries the copy's noise, not R0's own thermal noise)
-hn nz vee vr0 540k
+hn nz vee vr0 530k
 * estimated bias_mirror gate load on pb and pbc: 10 pF each, kit MIM capacitors returned to AVDD
 xcpb avdd pb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcpbc avdd pbc sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -144,7 +138,7 @@ ac lin 1 1k 1k
 let psr = 100*abs(vr0#branch)/op1.iref
 echo "iref_psrr_pct_v = $&psr"
 alter @vsup[acmag] = 0
-* ---------------- noise: copy current noise times 540 kOhm, 2 kHz single pole, 10 Hz-100 kHz
+* ---------------- noise: copy current noise times 530 kOhm, 2 kHz single pole, 10 Hz-100 kHz
 noise v(nz) vsup dec 40 10 100k
 setplot previous
 let f = frequency

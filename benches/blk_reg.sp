@@ -1,32 +1,15 @@
 * blk_reg: block bench of the VRESET and VCC regulators, each with its own ea_fc
 * Sign-off deck: the models, the temperature and .param vdd come from the sign-off tool.
-* AVDD from {vdd} through 1 Ohm with a real edge ({tramp}); each regulator fed by a bench 5 uA
-* source into ir (standing in for the cascoded PMOS copy in bias_mirror) and a 5 uA sink out of
+* AVDD from {vdd} through 1 Ohm with a real edge ({tramp}); each regulator fed by a bench {iref}
+* source into ir (standing in for the cascoded PMOS copy in bias_mirror) and an {iref} sink out of
 * its EA's ibias; outputs loaded as the pads are: 1 nH, ESR {esr}, 100 nF, plus a sink {iload}.
 * The ir and ibias sources start {tdel} after the supply ramp ends (start-up check).
 * Loops are broken on the vfb wire (reg vfb -> EA inp) by a Middlebrook double-injection probe:
 * a 0 V source (AC short, DC transparent) and a 0 A current source, injected one at a time.
-* Last run (signoff sim signoff/cravix.toml blk_reg --corner C --at iload=.. [--at esr=0.1] [--at temp=70],
-* schematic, 2026-12-24), bench IREF tracking:
-*   case (corner temp vdd iload)   VRESET  VCC     PM R/C (deg)  T(10Hz) R/C (dB)  noise  PSRR 1k  EA Iq
-*   tt 27 5.00 0                   2.7017  4.2010  89.9/90.0     47.4/46.9         22.3   60.3     15.1 uA
-*   tt 27 5.00 1 mA                2.6939  4.1894  60.1/69.4     65.8/57.7         36.0   59.8     18.9 uA
-*   tt 27 5.00 1 mA, ESR 0.1       2.6939  4.1894  62.1/70.7     65.8/57.7         36.0   59.8     18.9 uA
-*   ss_cold 0 4.75 0               2.6970  4.1939  90.0/90.0     45.6/45.4         20.3   60.4     13.8 uA
-*   ss_cold 0 4.75 1 mA            2.6895  4.1828  55.1/65.4     66.6/56.3         35.1   58.8     17.2 uA
-*   ss_cold 0 4.75 1 mA, ESR 0.1   2.6895  4.1828  57.1/66.7     66.6/56.3         35.1   58.8     17.2 uA
-*   ff_hot 70 5.25 0               2.7087  4.2112  89.9/90.0     48.0/47.2         24.4   58.3     16.8 uA
-*   ff_hot 70 5.25 1 mA            2.6998  4.1982  66.7/74.4     64.4/57.6         37.8   60.8     21.1 uA
-*   ff_hot 70 5.25 1 mA, ESR 0.1   2.6998  4.1982  68.5/75.6     64.4/57.6         37.8   60.8     21.1 uA
-*   ss_cold 70 4.75 1 mA           2.6931  4.1880  59.2/69.1     64.9/54.2         40.0   58.1     16.3 uA
-*   (noise: uVrms of VRESET 10 Hz-100 kHz, regulator share; PSRR: VRESET, dB; EA Iq includes the current
-*   limit's sense branch, about 3 uA at 1 mA; unity gain at 1 mA 488-609 kHz for VRESET, 313-399 kHz
-*   for VCC). Start-up from a 1 us AVDD ramp at 0 mA, tt/ss_cold/ff_hot: VRESET and VCC stay under
-*   12 uV until ir and ibias start, then reach 99% in 435-664 us (vr filter); the 1 ms ramp was not rerun.
 .include ../blocks/ea_fc.spice
 .include ../blocks/reg_vreset.spice
 .include ../blocks/reg_vcc.spice
-.param iload=0 esr=0.01 tramp=1u tdel=50u tend=1.5m irtrack=1 runit_tt=4999.18
+.param iload=0 esr=0.01 tramp=1u tdel=50u tend=1.5m irtrack=1 runit_tt=4999.18 iref=5.095u
 * start-up transient times, handed to the control section
 .csparam ton_cs={tramp+tdel}
 .csparam tstop_cs={tramp+tdel+tend}
@@ -41,15 +24,15 @@ Vs_rc avdd a_rc 0
 
 * bench reference and EA bias currents (behavioural sources: noiseless). In the design IREF is
 * VEB/R1 + VT ln8/R2, so it follows 1/R of the unit segment; the bench source does the same:
-* 5 uA x R_unit(tt, 27 C)/R_unit(corner, temp), with R_unit read from a replica unit segment
-* ({irtrack}=0 gives a fixed 5 uA). en steps the sources on {tdel} after the supply ramp ends.
+* {iref} (the design's IREF at tt, 1.35 V over R0) x R_unit(tt, 27 C)/R_unit(corner, temp), with R_unit read from a replica unit segment
+* ({irtrack}=0 gives a fixed {iref}). en steps the sources on {tdel} after the supply ramp ends.
 Vrsense rsense 0 DC 1
 Xrsense rsense 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 Ven en 0 DC 1 PWL(0 0 {tramp+tdel} 0 {tramp+tdel+1u} 1)
-Bir1 0 ir_reset I = {5u}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
-Bir2 0 ir_vcc I = {5u}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
-Bib1 ib_ea1 0 I = {5u}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
-Bib2 ib_ea2 0 I = {5u}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
+Bir1 0 ir_reset I = {iref}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
+Bir2 0 ir_vcc I = {iref}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
+Bib1 ib_ea1 0 I = {iref}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
+Bib2 ib_ea2 0 I = {iref}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
 
 * VRESET regulator
 xrr a_rr 0 ir_reset vr_reset vfb_reset gate_reset vreset reg_vreset
