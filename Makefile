@@ -1,6 +1,12 @@
-# Cravix: make targets (hand-written).
+# ==================================================================================================
+# Makefile: Cravix runs, drawn core and sign-off
+# ==================================================================================================
 #   make tran  [CORNER=tt|ss_cold|ff_hot] [TEMP=0..70] [VDD=4.75..5.25]   start-up and 0-1 mA load step
 #   make noise [CORNER=...] [TEMP=...] [VDD=...]                            VRESET noise, 10 Hz-100 kHz
+#   make layout                                                             draws ref_core into build/mag
+#   make lvs   [CORNER=...] [TEMP=...] [VDD=...]                            match, then dc and noise, core extracted
+#   make core-png                                                           doc/ref_core.png
+#   make crossings                                                          short benches at the crossings (outside CI)
 #   make check                                                              the test command: sign-off of every configuration
 # TEMP and VDD default to the corner's own (tt: 27 C, 5.0 V).
 
@@ -11,6 +17,7 @@ CORNER  ?= tt
 TEMP    ?=
 VDD     ?=
 BUILD   := build
+export PDK_ROOT ?= /opt/pdk
 
 .PHONY: tran noise check args netlists
 .DELETE_ON_ERROR:
@@ -26,7 +33,7 @@ args:
 
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-tran noise: args
+tran noise: args layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) $(AT) --out $(BUILD)/$@
 
 # Generated netlists: each script types out its block into build/gen; sign-off compares them with the

@@ -73,9 +73,9 @@ xr325 r3x vee vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 * Bias branch and gate lines ncb, nsp
 * ------------------------------------------------------------------------------------------------
 * One P_U into two NMOS diodes. ncb (about 1.26 V) is the wide-swing cascode gate and the EA sinks' gate
-* line. nsp (3.70-3.73 V) holds each sink device under about 2.4 V with 4.5 V on a pin.
+* line. nsp (3.19-3.56 V) holds each sink device under about 2.7 V with 4.5 V on a pin.
 xpb1 nsp  pb  avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1 $ no cascode: drain near 3.7 V
-xnb2 nsp  nsp ncb  vee  sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ W/L 0.075: nsp about 2.45 V above ncb
+xnb2 nsp  nsp ncb  vee  sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ W/L 0.15: keeps xpb1 out of triode at ss, 70 C
 xnb1 ncb  ncb vee  vee  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ W/L 0.5: cascode VGS plus 0.3 V for N1
 * decoupling of ncb and nsp against column-line edges
 xcsp nsp vee sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,96 +1,302 @@
-# Cravix design notes
+Cravix design notes
+===================
 
-Changes made in carrying the architecture (Cravix architecture) to SKY130, and every design failure met,
-with its cause and fix. Figures are from ngspice 45 runs of the schematic (transistor level; no layout is
-extracted yet); each names the bench that gave it.
+The changes made in carrying the architecture (Cravix architecture) to SKY130, and every design failure
+met, with its cause and fix. Figures are from ngspice 45 runs on 2026-12-24. Each names the bench and
+corner that gave it and says whether it comes from the schematic or the extracted reference core.
 
-## Carrying the architecture to SKY130
+1. Carrying the architecture to SKY130
+--------------------------------------
 
-1. **R0 sized for 1.35 V.** R0 = 54 unit segments (270 kOhm at tt) with IREF = 5 uA gives vr_reset = 1.35 V.
-   The reference paper (A DC-DC converter (bias circuit) for intra-oral CMOS X-ray image sensors, Fig. 12)
-   states R0 = 225 kOhm with 5 uA for 1.35 V; that product is 1.125 V, so R0 is sized from the voltage, not
-   copied. R_VCC = 56 units (280 kOhm, 1.40 V), R3 = 26 units (130 kOhm, 0.65 V).
-2. **One resistor unit segment.** Every reference resistor (R1, R2, R0, R_VCC, R3) is a series string of
-   res_high_po w=1.41 l=20.5 (about 5.0 kOhm at tt), each segment its own instance, so sheet spread, head
-   resistance and temperature coefficient cancel in the ratios. 5 kOhm is small enough to quantise R2
-   (4 units, 20 kOhm) and R1 (74 units, 370 kOhm) finely. res_xhigh_po is not used.
-3. **PNP unit.** Q_a : Q_b : Q_c = 4 : 4 : 32 units of pnp_05v5_W0p68L0p68 (ratio 1:1:8), as design
-   review R3 advises, each unit its own instance.
-4. **Reference topology: two loops, one gate line.** Loop A forces R1's top to VEB(Q_a) (VEB/R1 term,
-   line pa); loop P forces e_b = r2p with R2 in series with Q_c (PTAT term, line pp). Q_b is biased from pa
-   (2.1 x I_A), so the PTAT term is VT*ln(8*I_Qb/I_P)/R2 rather than VT*ln8/R2; the bias ratio is a fine
-   trim of the temperature coefficient of IREF*R. pb carries I_A + I_P through repeated NMOS output
-   devices pulling on one cascoded unit diode. Each amplifier's output is AVDD-referred (review R7). The
-   loops couple through Q_a and Q_b, so each loop's gain is held near 30 dB on purpose
-   (blocks/iref_gen.spice).
-5. **Kelvin sense ports on iref_gen (departs from the architecture's port list).** iref_gen has two ports
-   more than the Cells table gives: r1s and r2s, the amplifiers' sense inputs, wired at the top level to
-   R1's and R2's tops at the core. At r1p/r2p the amplifier senses the same node its branch drives, so no
-   break in that wire opens the loop (a double-injection probe there returned T = 0 on a test circuit
-   with a known T of 40). The sense wire carries the signal one way, into a gate, so the loop bench breaks
-   each reference loop there.
-6. **Gate-line units.** P_U = pfet W=15 L=20 (5 uA, |VGS| about 1.66 V, gm/ID about 2.9 at tt). Every
-   output-setting copy (ir_reset, ir_vcc, VREF branch, IB reference) is 4 P_U, 2 in series by 2 in
-   parallel (1200 um2 of gate), under one cascode.
-7. **Cascodes in the L=4 bin.** Every PMOS cascode on pbc is W=20 L=4 per 5 uA (the architecture's plan had
-   W=10 L=2): see failure 1.
-8. **Error amplifier: gain set near 40 dB, AVDD-referred follower.** The folded-cascode output node is
-   loaded by 2.85 MOhm to AVDD, so its pole sits well above the loop's unity gain and the 100 nF output is
-   the one dominant pole; a PMOS source follower with a 350 kOhm pull-up from AVDD drives the pass gate
-   (review R8's remedy). With no ibias the load and the pull-up hold the pass gate at AVDD.
-9. **vr filter.** 2 MOhm between the R0 node and vr with 50 pF of MIM on vr (pole about 1.6 kHz, no DC
-   current through the filter resistor: vr feeds only the EA's gate), plus 20 pF on the R0 node (review R2).
-10. **Pass devices** W=400 L=0.5: 0.25 V overdrive at ss, 70 C, 4.75 V, 1 mA with 0.42 V across (review R9).
-    **Diode stacks**: PMOS W=24 L=16, each body on its own source, 1 pF across each diode.
-11. **IB sinks.** Six units each: splitter (W=10 L=2, gate about 3.7 V), wide-swing cascode (W=20 L=2) and
-    sink (W=50 L=20). The sink runs at gm/ID about 8.7, not 3: the 0.45 V compliance at ff_hot leaves no
-    room for strong inversion in two stacked devices.
-12. **Loop bench writes the top level out.** A probe can't be placed inside the top-level subcircuit, so
-    benches/loop.sp instantiates the six blocks as blocks/cravix.spice does, with probes in the loops'
-    wires. The two files carry a note to keep them alike.
-13. **Generated netlists.** ea_fc, reg_vreset, reg_vcc and ref_core are regular lists of unit instances,
-    typed out by blocks/gen_*.py; the scripts are committed beside their output and the files say so.
+1.1 Reference resistors
+~~~~~~~~~~~~~~~~~~~~~~~
 
-## Design failures, causes and fixes
+R0 is 53 unit segments (265 kOhm at tt), so vr_reset = R0 x IREF = 1.35 V with IREF = 5.1 uA. The
+reference paper (A DC-DC converter (bias circuit) for intra-oral CMOS X-ray image sensors, Fig. 12) gives
+R0 = 225 kOhm with 5 uA for 1.35 V, a product of 1.125 V, so R0 is sized from the voltage and not copied.
+R_VCC is 55 units (275 kOhm, 1.40 V) and R3 is 25 units (125 kOhm, 0.64 V). IREF came out at 5.1 uA
+rather than 5.0 uA once the copies matched the unit line (section 2.14), so IB0 and IB1 are 30.7 uA at
+tt. Both are untrimmed figures that the specification reports and does not bind.
 
-1. **Impact ionisation in the L=2 PMOS cascodes at ss, 0 C.** In the bias mirror the W=10 L=2 cascodes
-   added 0.4% (ir_reset) to 3.4% (VREF branch) of substrate current to the outputs; in iref_gen the same
-   devices made vr 4.1% low at ss_cold and raised IREF's supply sensitivity to 0.37%/V at 1 kHz
-   (benches/blk_mirror.sp, benches/blk_ref.sp, ss_cold). Cause: the kit's L=2 bin has strong impact
-   ionisation where |VDS| reaches 1-2 V. Fix: every cascode in the L=4 bin at the same W/L (W=20 L=4 per
-   5 uA); vr at ss_cold is then 1.346 V (-0.3%) and the sensitivity 0.006%/V.
-2. **Bias-mirror splitter gate too high.** A three-diode stack put the splitter gate at 4.16-4.28 V and
-   left the bias P_U in triode (body effect on the top diode). Fix: a two-diode stack, 3.70-3.73 V at
-   every corner.
-3. **Error amplifier mirrors off by 20-120%.** Mirrors ratioed by width (W=10 against W=2) came out far off
-   in current at these lengths, putting the folded-cascode output 0.8 V from where the loop needed it
-   (VRESET +27 mV, EA 19.3 uA). Fix: repeated unit devices (PMOS W=2 L=4, NMOS W=2 L=8): +2.2 mV, 15.1 uA.
-4. **Regulator loop gain short at ff_hot.** An EA gain of 63 gave 39 dB of return ratio at 10 Hz, 0 mA;
-   the loop bench's sign check then printed no margin. Fix: RL from 1.9 to 2.85 MOhm with a 0.67 uA sink
-   taking its standing current: gain 95, at least 45 dB everywhere (benches/blk_reg.sp).
-5. **Diode divider current too small.** W=8 L=20 diodes carried 0.84 uA at VSG 1.35 V. Fix: W=24 L=16,
-   2.9 uA (VRESET) and 3.8 uA (VCC) at tt.
-6. **Reference loops unstable without compensation** (loop P crossed at 1.5 MHz with about 10 degrees).
-   Fix: 30 pF and 20 pF of MIM on the amplifiers' internal nodes.
-7. **Reference start-up never started.** Only pb was pulled; pbc floated to AVDD and the cascodes stayed
-   off. Fix: a second start-up device on pbc, and 1 pF capacitors so the latch holds its state through the
-   supply ramp.
-8. **PTAT loop amplifier tail on pb.** pb carries I_P, so a pb tail closed a 0.6-gain path around loop P
-   that bypassed its wire. Fix: the tail is a pa copy; the remaining cross gain is 0.49.
-9. **A loop that no wire can break.** A probe on the r1p/r2p wire returned a near-zero loop gain for the
-   reference loops in the whole-circuit loop bench, because the amplifier senses the node its branch
-   drives. Fix: Kelvin sense ports (change 5 above).
-10. **One-die accuracy budget missed (second review of the plan, case 1).** The first whole-circuit run
-    gave a VRESET mismatch sigma of 22.9 mV (VCC 35.3 mV) at tt, twice the plan's 11 mV, so the worst
-    corner error plus 3 sigma came to 85.0 mV (VCC 132.9 mV) against 81 mV (126 mV). Cause: the PTAT loop
-    amplifier's input pair, W=100 L=4: its offset (sigma about 0.85 mV for the pair, from the kit's
-    12 mV.um) reaches VRESET times 2*R0/R2 = 27. Fix: W=200 L=8 (four times the area): sigma 16.5 mV
-    (VCC 25.4 mV), budget 65.8 mV (VCC 103.0 mV); loop margins and noise unchanged within 0.1 deg and
-    2 uVrms (signoff run, all corners).
+Every reference resistor (R1, R2, R0, R_VCC, R3) is a series string of one segment, res_high_po w=1.41
+l=20.5 (about 5.0 kOhm at tt), each segment its own instance. Sheet spread, head resistance and temperature
+coefficient then cancel in the ratios, and 5 kOhm quantises R2 (4 units, 20 kOhm) and R1 (74 units,
+370 kOhm) finely. res_xhigh_po is not used.
 
-## Seen and not yet acted on
+1.2 Reference core and loops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- **VREF glitch at start-up.** With a 1 us supply ramp at tt, VREF reaches 2.79 V about 5 us into the ramp
-  and settles to 0.65 V within 20 us: the start-up pulls pb hard before the loops take over, and the VREF
-  copy charges the 10 pF load through R3 (waveform of benches/tran.sp at tt, ramp 1 us, read by hand).
-  No row judges it; a gate load on VREF sees it.
+Q_a : Q_b : Q_c is 4 : 4 : 32 units of pnp_05v5_W0p68L0p68 (ratio 1:1:8), each unit its own instance, as
+the Design review of the Cravix plan, R3, advises. The drawn core (section 1.7) places Q_c's units round
+Q_b's at the centre of the array.
+
+Two loops share one gate line. Loop A forces R1's top to VEB(Q_a) (the VEB/R1 term, line pa). Loop P
+forces e_b equal to r2p with R2 in series with Q_c (the PTAT term, line pp). Q_b is biased from pa at
+1.95 x I_A, so the PTAT term is VT ln(8 I_Qb/I_P)/R2 rather than VT ln8/R2, and the bias ratio sets the
+PTAT share. It was chosen with R0 to centre VRESET between the crossings' extremes (section 2.14). The line pb carries I_A + I_P through repeated NMOS output
+devices that pull on one cascoded unit diode. Each amplifier's output is referred to AVDD (review R7).
+
+The loops couple through Q_a and Q_b. With one loop broken at its wire, the cross path through the other
+loop has a gain of T VT/(VEB (1 + ln(8 I_Qb/I_P))), so each loop's own gain is held near 30 dB (n4/n3 mirror
+ratio, no second stage) to keep that path well below 1. Amplifier A's tail is a pb copy. Amplifier P's tail
+is a pa copy, because a pb tail puts I_P back into amplifier P's standing current (failure 8).
+
+iref_gen has two ports more than the Cells table of the architecture gives: r1s and r2s, the amplifiers'
+sense inputs, wired at the top level to R1's and R2's tops at the core (a Kelvin connection). At r1p and
+r2p the amplifier senses the same node that its branch drives, so no break in that wire opens the loop
+(failure 9). The sense wire carries the signal one way, into a gate, so the loop bench breaks each
+reference loop there.
+
+1.3 Gate lines and copies
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+P_U is a pfet W=15 L=20 (5 uA, VSG about 1.66 V, gm/ID about 2.9 at tt). The unit line in iref_gen and
+every output-setting copy (ir_reset, ir_vcc, the VREF branch, the IB reference) are the same stack of
+four P_U, two in series by two in parallel (1200 um2 of gate), under one cascode, so the copy ratio is 1
+at every corner (section 2.14). Every PMOS cascode on pbc is W=20 L=4 per 5 uA, in the kit's L=4
+bin, where the plan had W=10 L=2 (failure 1).
+
+1.4 Error amplifier and regulators
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The folded-cascode output node is loaded by 2.85 MOhm to AVDD, so the gain is held near 40 dB, its pole
+sits well above the loop's unity gain and the 100 nF output stays the one dominant pole. A PMOS source
+follower with a 350 kOhm pull-up from AVDD drives the pass gate (the remedy of review R8). With no ibias
+the load and the pull-up hold the pass gate at AVDD.
+
+The vr filter is 2 MOhm between the R0 node and vr with 50 pF of MIM on vr (pole about 1.6 kHz). No DC
+current flows in the filter resistor because vr feeds only the EA's gate. 20 pF more sit on the R0 node
+(review R2).
+
+The pass devices are W=400 L=0.5, with 0.25 V of overdrive at ss, 70 C, 4.75 V and 1 mA with 0.42 V across
+the VCC device (review R9). The diode stacks are PMOS W=24 L=16, each body on its own source, with 1 pF
+across each diode.
+
+Each error amplifier also holds its regulator's current limit, so no port changed. A sense PMOS (W=0.5
+L=0.5, 1/800 of the pass device) shares the pass gate and AVDD and drives 487 kOhm to VEE. Once the sense
+node is about 1.3 V above the folded-cascode output fo, an NMOS follower from AVDD lifts fo and with it
+the pass gate. At 1 mA the sense node sits near 1.5 V and the follower is off by about 1.3 V, so the limit
+is invisible at 0-1 mA. 0.5 pF on the sense node sets the limit loop's dominant pole. The follower is
+small (W=0.5 L=0.5) because its capacitance loads fo: at W=2 L=1 it cost 0.6 deg of VCC margin.
+
+1.5 Column sinks
+~~~~~~~~~~~~~~~~
+
+IB0 and IB1 are six units each of splitter (W=10 L=2, gate about 3.7 V), wide-swing cascode (W=20 L=2) and
+sink (W=50 L=20). The sink runs at gm/ID about 8.7, not 3, because the 0.45 V compliance at ff_hot leaves
+no room for strong inversion in two stacked devices.
+
+1.6 Netlists typed out by scripts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ea_fc, reg_vreset, reg_vcc and ref_core are regular lists of unit instances typed out by blocks/gen_*.py.
+The loop benches simulate the top level itself. benches/gen_loop_top.py copies blocks/cravix.spice line
+for line, wire loads included, and gives each of the four loop wires a second net at its receiving pin
+(cravix_loop). The current-limit loop closes inside ea_fc, so blocks/gen_ea_fc.py also writes
+benches/ea_fc_open.spice, the same lines with the wire from the sense node to the follower's gate brought
+out, and gen_loop_top.py writes cravix_limit, the top level with both error amplifiers replaced by that
+copy. Each script is committed beside its output, and signoff's rebuilt check holds the two equal.
+
+1.7 Drawn reference core
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The architecture's Layout section names a KLayout Python script. The core is drawn by a Magic Tcl script
+(layout/ref_core.tcl) instead, because the kit's KLayout PCells do not load on this machine and Magic's
+device generators do. The PNP array is 12 x 6 at a 3.72 um pitch: Q_b's four units at the centre, Q_c's 32
+all round them, Q_a's four in the two middle rows at columns 1 and 10, and a full ring of 32 dummies. The
+resistor row holds 82 segments at 2.54 um: two dummies at each end and R1 in groups of 15, 15, 14, 15 and
+15 with R2's four segments between them. Every unit has one orientation. R1 is a serpentine on metal1 that
+hops over each R2 segment on metal2. The core measures 257.2 x 26.9 um (6919 um2). Every whole-circuit
+bench simulates it as extracted (capacitance only, 199.9 fF of wiring). An rc extraction gave R1/R2 =
+18.48 against 18.50 and moved delta-VEB by 0.17 mV, most of it the kit cell's own emitter contacts, which
+the device model already holds, so capacitance-only extraction stays the setting.
+
+2. Design failures
+------------------
+
+2.1 Impact ionisation in the L=2 PMOS cascodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the bias mirror the W=10 L=2 cascodes added 0.4% (ir_reset) to 3.4% (VREF branch) of substrate current
+to the outputs at ss, 0 C. In iref_gen the same devices made vr 4.1% low at ss_cold and raised IREF's supply
+sensitivity to 0.37%/V at 1 kHz (blk_mirror and blk_ref, ss_cold, schematic). The kit's L=2 bin has strong
+impact ionisation where VDS reaches 1-2 V. Every cascode was moved to the L=4 bin at the same W/L (W=20
+L=4 per 5 uA). vr at ss_cold is then 1.346 V (-0.3%) and the sensitivity 0.006%/V.
+
+2.2 Bias-mirror splitter gate too high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A three-diode stack put the splitter gate at 4.16-4.28 V and left the bias P_U in triode, because of body
+effect on the top diode. A two-diode stack gives 3.70-3.73 V at every corner.
+
+2.3 Error amplifier mirrors off by 20-120%
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Mirrors ratioed by width (W=10 against W=2) came out far off in current at these lengths and put the
+folded-cascode output 0.8 V from where the loop needed it (VRESET +27 mV, EA 19.3 uA). Repeated unit
+devices (PMOS W=2 L=4, NMOS W=2 L=8) give +2.2 mV and 15.1 uA.
+
+2.4 Regulator loop gain short at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An EA gain of 63 gave 39 dB of return ratio at 10 Hz and 0 mA, so the loop bench's sign check printed no
+margin. RL went from 1.9 to 2.85 MOhm with a 0.67 uA sink taking its standing current. The gain is 95, and
+the return ratio at least 45 dB everywhere (blk_reg, three corners, schematic).
+
+2.5 Diode divider current too small
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+W=8 L=20 diodes carried 0.84 uA at VSG 1.35 V. W=24 L=16 diodes carry 2.9 uA (VRESET) and 3.8 uA (VCC) at
+tt.
+
+2.6 Reference loops unstable without compensation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Loop P crossed at 1.5 MHz with about 10 degrees. 30 pF and 20 pF of MIM on the amplifiers' internal nodes
+set the dominant poles.
+
+2.7 Reference start-up never started
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Only pb was pulled, so pbc floated to AVDD and the cascodes stayed off. A second start-up device pulls
+pbc, and 1 pF capacitors hold the latch's state through the supply ramp.
+
+2.8 PTAT loop amplifier tail on pb
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pb carries I_P, so a pb tail closed a 0.6-gain path around loop P that bypassed its wire. The tail is a pa
+copy, and the remaining cross gain is 0.49.
+
+2.9 A loop that no wire can break
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A probe on the r1p/r2p wire returned a near-zero loop gain for the reference loops in the whole-circuit
+loop bench, because the amplifier senses the node its branch drives. Kelvin sense ports fixed it
+(section 1.2).
+
+2.10 One-die accuracy budget missed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole-circuit run gave a VRESET mismatch sigma of 22.9 mV (VCC 35.3 mV) at tt, twice the plan's
+11 mV, so the worst corner error plus 3 sigma came to 85.0 mV (VCC 132.9 mV) against 81 mV (126 mV). The
+cause was the PTAT loop amplifier's input pair, W=100 L=4. Its offset (sigma about 0.85 mV for the pair,
+from the kit's 12 mV.um) reaches VRESET times 2 R0/R2 = 27. At W=200 L=8 (four times the area) sigma is
+16.5 mV (VCC 25.4 mV) and the budget 65.8 mV (VCC 103.0 mV). Loop margins and noise moved by less than
+0.1 deg and 2 uVrms (signoff run, three corners, schematic).
+
+2.11 Reference loop A under its margin when cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+iref_pm was first judged only at each corner's own temperature. At ff, 0 C, 4.75 V loop A crossed at
+445 kHz with 43.4 deg on 30 pF (loop bench, schematic). 50 pF on xa moves the crossing to 301 kHz. After
+the changes of section 2.14 the least margin is 56.0 deg (loop A, ff_hot, 0 C, 4.75 V) and start-up
+gives five outputs up at both ramps, both temperatures and both supplies at every corner (signoff run,
+reference core extracted).
+
+2.12 No current limit on either regulator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Nothing bounded the follower-driven pass device, so 90 mA flowed out of a pin forced to 0 V at tt, 5.25 V
+(0.47 W in one pass device). The limit of section 1.4 holds the short-circuit current to 5.9-8.0 mA,
+gives at least 3.5 mA at 90% of nominal and lets each output fall 1% only past 2.9 mA (short bench, three corners, 0 and
+70 C, 4.75 and 5.25 V). The limit loop keeps at least 79.7 deg of margin (limit bench). Both outputs
+recover within 0.1 mV of their value 400 us after a 200 us short.
+
+2.13 Loop bench without the wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/loop.sp wrote the top level out by hand and left out its cw_* wire capacitors, while loop A sat
+within 2 deg of its limit. The loop benches now take the top level from benches/gen_loop_top.py
+(section 1.6), so no hand copy remains.
+
+2.14 One-die budget missed at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first crossings run (Cravix crossings record) met every row without mismatch but missed the one-die
+budget wherever the PMOS devices were fast. At sf with high passives, 70 C, 1 mA, mean - 3 sigma of VRESET
+came to 2.6025 V and of VCC to 4.0420 V. vr was 0.8-1.5% low there. A probe of the reference
+generator (schematic, tt against sf, fs, ff with high passives and ss with low passives) split that
+error in two parts:
+
+- The copies to R0, R_VCC and R3 are four P_U in a 2 x 2 stack, while the unit line in iref_gen was one
+  P_U. The stack carried 3.4% less current at tt, and 2.9-4.2% less over the crossings, so the spread of
+  that ratio alone was 1.2%.
+- The PTAT loop amplifier's systematic offset follows the ratio I_P/I_A that it must deliver against its
+  pa-derived tail: -0.8 mV at ss with low passives, 0 mV at tt, +1.4 mV at sf, 70 C. It reaches VRESET
+  27 times.
+
+Three attempts were made, each judged by signoff/crossings.toml (17 crossings, 30 fixed-seed samples)
+and by 300-sample mismatch runs at tt:
+
+1. The unit line became the copies' 2 x 2 stack (copy ratio 1.000 at every corner), the PTAT pair went
+   to W=400 L=16 (6400 um2 a device), and R0, R_VCC and R3 went to 53, 55 and 25 units. VRESET sigma
+   stayed at 16.8 mV (300 samples), so the pair was no longer the main term, and VRESET at
+   sf_high_0c_4v75, 1 mA, still reached 2.6144 V.
+2. Every output mirror and load of both loop amplifiers and every line mirror in iref_gen became a 2 x 2
+   stack. Sigma fell to 12.3 mV, but the stacks on the lines pa and pp put a pole on pa near 140 kHz
+   (hand estimate from their gate area), and loop A fell to 36.0 deg at ff_hot, 0 C.
+3. Only the NMOS devices became 2 x 2 stacks (the amplifiers' loads n3/n4, the difference diodes nx and
+   the output mirrors n5/n6, whose mismatch reaches IREF directly), and Q_b's bias went from 2.1 to
+   1.95 x I_A to centre VRESET between the crossings' extremes. Sigma is 13.5 mV (VCC 20.3 mV, 300
+   samples at tt), loop A keeps 56.0 deg, and signoff/crossings.toml ends SIGNOFF PASS with budgets of
+   61.4 mV and 96.9 mV against 81 mV and 126 mV.
+
+The lower PTAT share also lowered the noise (76.8 uVrms worst, so the 100 uVrms stretch row is met) and
+left the drift at 82-92 ppm/C, now set by curvature rather than slope.
+
+2.15 Magic layout script
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``save build/mag/ref_core`` renames the cell to that path, so the children listed after the save were
+none and the first ``make layout`` wrote no resistor cell. The script lists the children before it
+saves. Magic in batch mode also exits 0 after a Tcl error, so ``make layout`` removes the old .mag files
+first and then checks the log for errors and both cells for presence.
+
+2.16 Wiring in series with R2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing took R2 to ports at the row's ends on 0.32 um metal2 with single vias, about 130 Ohm
+(0.65% of R2) estimated from Magic's sheet values. A capacitance-only extraction cannot show that. R2's
+ports now sit on its own pads, with 1 um links and three-cut vias (about 25 Ohm, estimated); the rc
+extraction of section 1.7 gives R1/R2 = 18.48.
+
+2.17 Slow ib bench
+~~~~~~~~~~~~~~~~~~
+
+Every 10 mV point of the ib bench's sweep started its own gmin stepping under the sign-off's settings, so
+a run took about 4 min. The sweep steps 50 mV and interpolates the currents at exactly 0.6 and 4.5 V
+(46 s a run). IB0's change at tt moved from 0.0415% to 0.0433%.
+
+2.18 Stale stand-ins in the block benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias-mirror bench's reference stand-in still had the L=2 cascode and a wrong pbc diode, which gave
+VREF 0.725 V at ss_cold. It now copies iref_gen's gate-line devices. After section 2.14 the block benches
+also take the new resistor counts and the design's IREF at tt (5.095 uA, 1.35 V over R0).
+
+2.19 False operating point in the dc bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before section 2.14, at ss with low passives, 0 C, 4.75 V, 1 mA, four of 30 mismatch samples did not
+converge and ngspice's transient fallback left VRESET near -1.2 V. A transient of one such sample settled
+at 2.6669 V, and the same sample with resistive loads converged directly, so the circuit was sound. With
+the circuit of section 2.14 the same samples converge (signoff/crossings.toml, every crossing). No change
+was made to the bench. A false point shows as an output far outside its window, so it cannot pass a row.
+
+3. Seen and not acted on
+------------------------
+
+Each case below was run with the supply bench (benches/supply.sp: a 1 us ramp, then a 50 us dip of AVDD to
+3 V), ``signoff sim signoff/cravix.toml supply --corner tt,ss_cold,ff_hot --at temp=0,70`` on
+2026-12-24, reference core extracted. No row judges them.
+
+- During a 1 us ramp VREF rises to 2.58-3.75 V and is back inside 10% of nominal after 18-33 us. The
+  start-up pulls pb hard before the loops take over, and the VREF copy charges its 10 pF through R3.
+  VREF feeds gates only.
+- IB0 draws up to 111-222 uA (3.7 to 7.4 times its current) in the same ramp, for the same reason.
+- In the dip VCC follows AVDD down to 3.005 V and pushes 33-40 mA back into the supply through the pass
+  device's drain junction. The current limit acts on forward current only. VRESET stays within 2.4 mV,
+  and both outputs are back within 0.2 mV 1 ms after the dip.
+- IREF's supply sensitivity at 1 kHz passes the architecture's 0.1 %/V budget at sf and fs with high
+  passives, 70 C, 5.25 V (Cravix crossings record). The row vreset_psrr, which the budget serves, is met
+  at every crossing.

@@ -1,34 +1,112 @@
-Cravix: cases from the second review of the plan
-=================================================
+Cravix design review record
+===========================
 
-Cases found by reading the plan and the specification (nothing was simulated in that review), each checked
-here by the shortest run that shows it, and kept as a row of the project's own configuration where it held.
+1. Scope
+--------
 
-1. VRESET budget: corner error and mismatch meet on one die
------------------------------------------------------------
+The plan was reviewed before any circuit existed (Design review of the Cravix plan, findings R1-R9), a
+second reading of the plan against the specification found case C1, and a review of the first landed
+circuit found N1-N4 (Design review of the Cravix plan, Review of the first landed circuit). Each finding is
+listed below with its severity, the fix or the reason for none, and the row or run that covers it.
+Severity is blocking (a binding row fails or an output does not come up), serious (a row fails at some
+corner or condition, or the part can be damaged in use) or minor.
 
-**Case.** The plan's VRESET budget (Cravix architecture, Budgets) gives corners, supply, temperature and
-load 2.3% (62 mV) and, apart from that, a mismatch sigma of 0.4% (11 mV) at tt, and compares each with the
-full 3% (81 mV) on its own. A die at the worst corner that also draws a 3-sigma mismatch of the same sign
-sees 62 + 33 = 95 mV, outside 3%; the locked rows vreset (no mismatch) and vreset_mismatch (centred on tt)
-can both pass while such a die fails. The same holds for VCC.
+2. Findings
+-----------
 
-**Held for the plan:** yes, by arithmetic (2.3% + 3 x 0.4% = 3.5% > 3%).
+The table gives one line a finding. Rows are those of signoff/cravix.toml. Unless a line names another
+run, its figures are from ``signoff run signoff/cravix.toml`` on 2026-12-24 with ref_core extracted from
+its layout (capacitance only) and every other block as schematic.
 
-**Fix.** The budget is the sum: the worst corner error plus 3 sigma must stay within 3%; the plan's split
-becomes 1.8% for corners, supply, temperature and load, and 1.2% (3 sigma) for mismatch. The sum is
-computed in every sign-off run from the printed figures and bounded by two goals of
-signoff/cravix.toml:
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
 
-- ``vreset_budget_v = abs(spec.vreset - 2.70) + 3 * spec.vreset_sigma``, at most 0.081 V;
-- ``vcc_budget_v = abs(spec.vcc - 4.20) + 3 * spec.vcc_sigma``, at most 0.126 V.
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - EA inputs swapped: positive feedback in both regulators, outputs stay at 0 V
+     - blocking
+     - vfb on ea_fc's inp and vr on inn; the loop bench prints a margin only for a positive return ratio
+       of 40 dB or more at 10 Hz
+     - rows function_tt, function, vreset_pm, vcc_pm
+   * - R2
+     - "tens of pF" on vr gives a 6-60 kHz filter pole and 150-180 uVrms at VRESET
+     - blocking
+     - 2 MOhm and 50 pF of MIM between the R0 node and vr (pole about 1.6 kHz, no DC current)
+     - rows vreset_noise (0, 27, 70 C; 0, 1 mA) and vreset_noise_low (stretch, missed)
+   * - R3
+     - W3p40 PNP units too noisy, W0p68 units mismatch too far
+     - serious
+     - 4:4:32 W0p68L0p68 units, separate instances, common centroid with dummies
+     - rows vreset_noise, vreset_mismatch, vreset_sigma
+   * - R4
+     - three mirror pairs between the core and R0 give 16-47 mV of VRESET sigma
+     - serious
+     - one cascoded PMOS copy from the gate lines to each output, 1200 um2 of gate a copy
+     - rows vreset_mismatch, vcc_mismatch and the same at ss_cold and ff_hot
+   * - R5
+     - impact ionisation in a single IB cascode at 4.5 V adds 1-5% to IB
+     - serious
+     - a voltage-splitting top device holds every sink device under about 2.4 V
+     - rows ib0_change, ib1_change at every corner, 0/70 C, 4.75/5.25 V
+   * - R6
+     - IB compliance budgeted at ss_cold, where the worst case is ff_hot
+     - serious
+     - compliance judged at the pin at ff_hot; sink at gm/ID about 8.7
+     - rows ib0_change, ib1_change at ff_hot
+   * - R7
+     - supply rejection budget without the reference path (13-39 dB)
+     - serious
+     - loop amplifier outputs and gate-line capacitors referred to AVDD, cascoded copies
+     - row vreset_psrr at every corner, 0/1 mA, 0/70 C, 4.75/5.25 V
+   * - R8
+     - load and loop budgets inconsistent (load error 13-18 mV with an EA gain near 70)
+     - minor
+     - EA gain near 40 dB with an AVDD-referred follower before the pass gate
+     - rows vreset, vcc at 0 and 1 mA; vreset_pm, vcc_pm
+   * - R9
+     - VCC dropout worst at ss, 70 C, 4.75 V, not at ss_cold
+     - serious
+     - pass device W=400 L=0.5 sized there (0.25 V overdrive at 1 mA)
+     - row vcc at ss_cold with 70 C, 4.75 V, 1 mA
+   * - C1
+     - worst corner error and 3 sigma of mismatch add up to 3.5% on one die
+     - serious
+     - PTAT loop amplifier pair at 1600 um2 a device; the sum is bounded in every run
+     - goals vreset_budget_v, vcc_budget_v; the same bound at the crossings (Cravix crossings record)
+   * - N1
+     - reference loop A at 43.3 deg at ff, 0 C, 4.75 V
+     - serious
+     - 50 pF on xa (was 30 pF)
+     - row iref_pm at every corner, 0/70 C, 4.75/5.25 V; row startup (1 us and 1 ms ramps)
+   * - N2
+     - no current limit: 90 mA out of a shorted pin, 0.47 W in one pass device
+     - serious
+     - a 1/800 sense device on each pass gate and a follower clamp on the EA's folded-cascode output
+     - rows vreset_short, vcc_short, both_short, vreset_limit, vcc_limit, vreset_droop, vcc_droop,
+       vreset_recovery, vcc_recovery, vreset_limit_pm, vcc_limit_pm
+   * - N3
+     - the loop bench wrote the top level out by hand without its wire loads
+     - minor
+     - benches/gen_loop_top.py copies the top level with the loop wires opened
+     - rebuilt entry for benches/loop_top.spice
+   * - N4
+     - reg_vreset's pass-device comment gave VCC's headroom
+     - minor
+     - comment gives VRESET's own (about 2 V)
+     - reading of blocks/reg_vreset.spice
 
-``spec.vreset`` is the vreset row's worst value over every corner, supply, temperature and load (the value
-nearest a limit, and the limits are symmetric about 2.70 V), and ``spec.vreset_sigma`` the sigma of the
-30-sample fixed-seed mismatch run at tt. A goal that misses stands in signoff/pending with its figure.
+3. Lesser cases recorded without a fix
+--------------------------------------
 
-**Shown by.** The first whole-circuit run (``signoff run signoff/cravix.toml``, schematic, 2026-12-24)
-missed both goals: 85.0 mV for VRESET (16.5 mV worst corner error plus 3 x 22.9 mV) and 132.9 mV for VCC.
-The mismatch came mostly from the PTAT loop amplifier's input pair, whose offset reaches VRESET times
-2*R0/R2 = 27. With that pair at four times the area the same run gives 65.8 mV (VRESET: 16.4 mV plus
-3 x 16.5 mV) and 103.0 mV (VCC), both within their bounds.
+These were found with N1-N4 and are recorded in the Cravix design notes, section Seen and not acted on,
+with the supply bench's figures at every corner.
+
+- VREF rises to about 3 V for 13-22 us and IB0 draws up to about seven times its current during a 1 us
+  supply ramp. No row judges either, and VREF feeds gates only.
+- In a 50 us dip of AVDD to 3 V, VCC discharges into AVDD through the pass device's drain junction
+  (32-44 mA peak). The current limit cannot act on reverse current.
