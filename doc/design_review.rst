@@ -14,9 +14,9 @@ corner or condition, or the part can be damaged in use) or minor.
 2. Findings
 -----------
 
-The table gives one line a finding. Rows are those of signoff/cravix.toml. Unless a line names another
-run, its figures are from ``signoff run signoff/cravix.toml`` on 2026-12-24 with ref_core extracted from
-its layout (capacitance only) and every other block as schematic.
+The table gives one line a finding. Rows are those of signoff/cravix.toml unless a line names another
+configuration. Each is run by ``make check`` with ref_core extracted from its layout (capacitance only)
+and every other block as schematic, and their figures are in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,8 @@ its layout (capacitance only) and every other block as schematic.
    * - R4
      - three mirror pairs between the core and R0 give 16-47 mV of VRESET sigma
      - serious
-     - one cascoded PMOS copy from the gate lines to each output, 1200 um2 of gate a copy
+     - one cascoded PMOS copy from the gate lines to each output, 1200 um2 of gate a copy, the same
+       2x2 stack as the unit line
      - rows vreset_mismatch, vcc_mismatch and the same at ss_cold and ff_hot
    * - R5
      - impact ionisation in a single IB cascode at 4.5 V adds 1-5% to IB
@@ -76,7 +77,8 @@ its layout (capacitance only) and every other block as schematic.
    * - C1
      - worst corner error and 3 sigma of mismatch add up to 3.5% on one die
      - serious
-     - PTAT loop amplifier pair at 1600 um2 a device; the sum is bounded in every run
+     - unit line as the copies' 2x2 stack, PTAT pair at 6400 um2 a device, loop amplifiers' NMOS loads
+       and output mirrors as 2x2 stacks; the sum is bounded in every run
      - goals vreset_budget_v, vcc_budget_v; the same bound at the crossings (Cravix crossings record)
    * - N1
      - reference loop A at 43.3 deg at ff, 0 C, 4.75 V
@@ -106,7 +108,7 @@ its layout (capacitance only) and every other block as schematic.
 These were found with N1-N4 and are recorded in the Cravix design notes, section Seen and not acted on,
 with the supply bench's figures at every corner.
 
-- VREF rises to about 3 V for 13-22 us and IB0 draws up to about seven times its current during a 1 us
+- VREF rises to 2.58-3.75 V for 18-33 us and IB0 draws up to 3.7-7.4 times its current during a 1 us
   supply ramp. No row judges either, and VREF feeds gates only.
 - In a 50 us dip of AVDD to 3 V, VCC discharges into AVDD through the pass device's drain junction
-  (32-44 mA peak). The current limit cannot act on reverse current.
+  (33-40 mA peak). The current limit cannot act on reverse current.

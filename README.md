@@ -2,94 +2,133 @@
 
 Cravix is a 5 V bias-generator IP for the readout of an intra-oral dental X-ray CMOS image sensor, on
 SKY130 (g5v0d10v5 devices, substrate PNPs, res_high_po, cap_mim_m3_1). From one supply AVDD (4.75 to
-5.25 V, ground VEE, 0 to 70 C) and one reference current IREF = VEB/R1 + VT*ln8/R2 = 5 uA it makes:
+5.25 V, ground VEE, 0 to 70 C) and one reference current IREF = VEB/R1 + dVEB/R2 (5.1 uA at tt) it makes
+the outputs below.
 
-- **VRESET 2.70 V**, the low-noise pixel-reset supply (PMOS-pass regulator, two-diode PMOS divider), 0 to 1 mA into 100 nF off chip;
-- **VCC 4.20 V**, the row-select supply (PMOS-pass regulator, three-diode divider), 0 to 1 mA into 100 nF;
-- **VREF 0.65 V** (R3 x IREF, gates only);
-- **IB0, IB1**, two 30 uA column sinks (wide-swing NMOS cascodes with a voltage-splitting top device).
+| pin | value | load |
+|---|---|---|
+| VRESET | 2.70 V, low-noise pixel-reset supply | 0 to 1 mA on chip, 100 nF off chip |
+| VCC | 4.20 V, row-select supply | 0 to 1 mA on chip, 100 nF off chip |
+| VREF | 0.64 V (R3 x IREF) | gates only |
+| IB0, IB1 | 30 uA column sinks | column lines at 0.6 to 4.5 V |
 
-The regulators use the diode-stack technique: each loop's reference vr = R x IREF sits on a filtered
+The regulators use the diode-stack technique. Each loop's reference vr = R x IREF sits on a filtered
 reservoir, and a stack of equal PMOS diodes (each in its own n-well, body on its own source) closes the
-loop, so VRESET = 2 vr and VCC = 3 vr.
+loop, so VRESET = 2 vr and VCC = 3 vr. Each regulator limits its output current to 5.9-8.0 mA into a
+short.
 
-## Block diagram
+## 1. Block diagram
 
 ```
  ref_core <--> iref_gen -- pb, pbc (PMOS gate lines, AVDD-referred) --> bias_mirror
  PNP 4:4:32     two loop amplifiers (VEB/R1, PTAT),                      | one cascoded PMOS copy each:
- (1:1:8),       Kelvin sense r1s/r2s, start-up                           +- ir_reset 5 uA -> reg_vreset: R0 (270 k), 2 MOhm + 50 pF filter,
- R1 74 units,                                                            |                   pass PMOS, 2 diodes --------------> VRESET
- R2 4 units                                                              +- ir_vcc 5 uA ---> reg_vcc: R_VCC (280 k), filter,
-                                                                         |                   pass PMOS, 3 diodes --------------> VCC
-                                                                         +- ib_ea1/2 5 uA -> ea_fc x2 (inp = vfb, inn = vr, out = pass gate)
-                                                                         +- VREF = R3 (130 k) x 5 uA ----------------------------> VREF
-                                                                         +- IB0, IB1: 6 units each -----------------------------> IB0, IB1
+ (1:1:8),       Kelvin sense r1s/r2s, start-up                           +- ir_reset -> reg_vreset: R0 (53 units), 2 MOhm + 50 pF filter,
+ R1 74 units,                                                            |              pass PMOS, 2 diodes ------------------> VRESET
+ R2 4 units                                                              +- ir_vcc ---> reg_vcc: R_VCC (55 units), filter,
+ (drawn)                                                                 |              pass PMOS, 3 diodes ------------------> VCC
+                                                                         +- ib_ea1/2 -> ea_fc x2 (inp = vfb, inn = vr, out = pass gate,
+                                                                         |              current limit)
+                                                                         +- VREF = R3 (25 units) x IREF ----------------------> VREF
+                                                                         +- IB0, IB1: 6 units each ---------------------------> IB0, IB1
  VRESET and VCC pads: 1 nH, ESR 10-100 mOhm, 100 nF off chip; load 0-1 mA on chip.
 ```
 
-Files: `blocks/` one hand-designed SPICE subcircuit a block (`ref_core`, `iref_gen`, `ea_fc`, `reg_vreset`,
-`reg_vcc`, `bias_mirror`) and the top level `cravix.spice` (instances only). `ea_fc`, `reg_vreset`,
-`reg_vcc` and `ref_core` are regular lists of unit instances typed out by the scripts `blocks/gen_*.py`
-beside them (generated files; the sign-off's `rebuilt` check holds them equal to the scripts' output).
-`benches/` plain ngspice decks, one a sign-off bench, plus three block benches (`blk_*.sp`).
-`signoff/` the sign-off configuration, the locked limits (an unchanged copy) and `pending`, the list of
-what is not met or not built yet. `docs/design-notes.md` (changes carrying the architecture to SKY130,
-design failures), `docs/review.md` (the review table), `doc/design_review.rst` (cases of the second review).
+The design's files are listed below.
 
-## Results
+| folder | content |
+|---|---|
+| blocks/ | one hand-designed SPICE subcircuit a block (ref_core, iref_gen, ea_fc, reg_vreset, reg_vcc, bias_mirror) and the top level cravix.spice; ea_fc, reg_vreset, reg_vcc and ref_core are typed out by the scripts blocks/gen_*.py beside them |
+| benches/ | plain ngspice decks, one a sign-off bench, three block benches (blk_*.sp), the core bench and the supply bench; loop_top.spice and ea_fc_open.spice are typed out by gen_loop_top.py and gen_ea_fc.py |
+| layout/ | ref_core.tcl, the Magic script that draws the reference core, and plot_core.py, its picture |
+| signoff/ | cravix.toml (the whole circuit), ref_core.toml (the drawn core), crossings.toml (the one-die budget at the crossings), sweep/crossings_sweep.toml (make crossings), the locked limits (an unchanged copy) and pending |
+| tests/faults/ | the planted layout fault |
+| doc/ | design notes, design review record, crossings record, the picture of the drawn core |
 
-Every figure below is from the **schematic** (transistor level; no layout is extracted yet), from
-`make check` (that is, `signoff run signoff/cravix.toml`) on 2026-12-24, at the corners tt (5.0 V, 27 C),
-ss_cold (ss, resistors and capacitors high, 4.75 V, 0 C) and ff_hot (ff, low, 5.25 V, 70 C), with each
-row's own supply, temperature, load and ESR sweep; mismatch at tt, 30 fixed-seed samples.
+## 2. Results
+
+Every figure below is from `make check` on 2026-12-24, that is, `signoff run` of signoff/cravix.toml,
+signoff/crossings.toml and signoff/ref_core.toml. In cravix.toml and crossings.toml the reference core is
+extracted from its layout (capacitance only) and every other block is the schematic; ref_core.toml
+judges the drawn core alone. The corners are tt (5.0 V, 27 C), ss_cold (ss, resistors and capacitors
+high, 4.75 V, 0 C) and ff_hot (ff, low, 5.25 V, 70 C), with each row's own supply, temperature, load and
+ESR sweep; the mismatch rows use 30 fixed-seed samples.
+
+The rows of the specification are listed first.
 
 | row | limit | worst (where) | range | status |
 |---|---|---|---|---|
-| function_tt: outputs up after the ramp and through the 0-1 mA step | 5 | 5 (tt) | 5 | met |
-| function: the same at every corner | 5 | 5 | 5 | met |
-| startup: 1 us and 1 ms supply ramps | 5 | 5 | 5 | met |
-| vreset: VRESET, 4.75-5.25 V, 0-70 C, 0-1 mA | 2.619-2.781 V | 2.6836 V (ss_cold, 70 C, 4.75 V, 1 mA) | 2.6836-2.7091 V | met |
-| vcc: VCC, same conditions | 4.074-4.326 V | 4.1731 V (ss_cold, 70 C, 4.75 V, 1 mA) | 4.1731-4.2123 V | met |
-| vreset_mismatch: mean +- 3 sigma | 2.619-2.781 V | 2.7533 V (tt, 0 mA) | 2.6468-2.7533 V | met |
-| vcc_mismatch: mean +- 3 sigma | 4.074-4.326 V | 4.1156 V (tt, 1 mA) | 4.1156-4.2795 V | met |
-| vreset_sigma, vcc_sigma (reported) | - | 16.5 mV, 25.4 mV | | reported |
-| vreset_noise: 10 Hz-100 kHz, tt, 0/27/70 C, 0/1 mA | 200 uVrms | 105.3 uVrms (70 C, 1 mA) | 94.0-105.3 | met |
-| vreset_noise_low (stretch) | 100 uVrms | 105.3 uVrms | | missed (stretch) |
-| ib0_change, ib1_change: pin 0.6-4.5 V | 2 % | 0.047 % (ss_cold) | 0.041-0.047 % | met |
-| ib_absolute: IB0 at 2.5 V (reported) | - | 30.04 uA at tt | 26.84-33.96 uA | reported |
-| vref (reported) | - | 0.6508 V at tt | 0.6473-0.6508 V | reported |
-| vreset_psrr: 1 kHz, 0/1 mA | 45 dB | 54.5 dB (ss_cold, 1 mA) | 54.5-57.6 dB | met |
-| vreset_pm: 0/1 mA, ESR 10/100 mOhm | 45 deg | 54.5 deg (ss_cold, 1 mA, 10 mOhm) | 54.5-90.0 | met |
-| vcc_pm | 45 deg | 64.9 deg (ss_cold, 1 mA, 10 mOhm) | 64.9-90.0 | met |
-| iref_pm: each reference loop | 45 deg | 46.7 deg (ss_cold, loop A) | 46.7-77.4 | met |
-| iq: no load, from a transient, tt | 150 uA | 94.9 uA | | met |
-| vreset_drift (stretch) | 50 ppm/C | 78.9 ppm/C (ff_hot) | 73.8-78.9 | missed (stretch) |
+| function_tt, function, startup: outputs up (1 us and 1 ms ramps, 0/70 C, 4.75/5.25 V) | 5 | 5 | 5 | met |
+| vreset: VRESET, 4.75-5.25 V, 0-70 C, 0-1 mA, core extracted | 2.619-2.781 V | 2.7236 V (ss_cold, 27 C, 5.25 V, 0 mA) | 2.6887-2.7236 V | met |
+| vcc: VCC, same conditions | 4.074-4.326 V | 4.2380 V (ss_cold, 27 C, 5.25 V, 0 mA) | 4.1839-4.2380 V | met |
+| vreset_mismatch: mean +- 3 sigma, tt | 2.619-2.781 V | 2.7497 V (0 mA) | 2.6743-2.7497 V | met |
+| vcc_mismatch: mean +- 3 sigma, tt | 4.074-4.326 V | 4.2778 V (0 mA) | 4.1594-4.2778 V | met |
+| vreset_sigma, vcc_sigma (reported) | - | 11.3 mV, 17.9 mV | | reported |
+| vreset_noise: 10 Hz-100 kHz, tt, 0/27/70 C, 0/1 mA | 200 uVrms | 76.8 uVrms (70 C, 1 mA) | 62.1-76.8 | met |
+| vreset_noise_low (stretch) | 100 uVrms | 76.8 uVrms | | met (stretch) |
+| ib0_change, ib1_change: pin 0.6-4.5 V | 2 % | 0.063 % | | met |
+| ib_absolute: IB0 at 2.5 V (reported) | - | 30.7 uA at tt | 27.5-34.6 uA | reported |
+| vref (reported) | - | 0.640 V at tt | 0.635-0.640 V | reported |
+| vreset_psrr: 1 kHz, 0/1 mA, 0/70 C, 4.75/5.25 V | 45 dB | 53.5 dB (ff_hot, 70 C, 4.75 V, 1 mA) | | met |
+| vreset_pm: 0/1 mA, ESR 10/100 mOhm, 0/70 C, 4.75/5.25 V | 45 deg | 53.5 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 53.5-90.0 | met |
+| vcc_pm | 45 deg | 63.1 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 63.1-90.0 | met |
+| iref_pm: each reference loop, 0/70 C, 4.75/5.25 V | 45 deg | 56.0 deg (ff_hot, 0 C, 4.75 V, loop A) | 56.0-69.2 | met |
+| iq: no load, from a transient, tt | 150 uA | 96.0 uA | | met |
+| vreset_drift (stretch) | 50 ppm/C | 91.8 ppm/C (ss_cold) | 82.1-91.8 | missed (stretch) |
 | model_vreset: model against transistors | 10 mV | - | | not built (pending) |
-| core_area (reported) | - | - | | not drawn yet (pending) |
-| goal vreset_budget_v: worst corner error + 3 sigma | 0.081 V | 0.0658 V | | met |
-| goal vcc_budget_v | 0.126 V | 0.1030 V | | met |
+| core_area (reported) | - | 6919 um2 | | reported |
 
-The last run ended `SIGNOFF OPEN`: every failing item is on the pending list (`signoff/pending`), which also
-lists each part not built yet (the drawn reference core, the model, the planted faults, the datasheet).
-A whole `signoff run` took 3 min 8 s on 8 cores.
+The rows and goals of the project's own configuration follow. The short-circuit bounds are the
+design's.
 
-## Set-up and use
+| row | limit | worst (where) | status |
+|---|---|---|---|
+| vreset_short, vcc_short: pin forced to 0 V, every corner, 0/70 C, 4.75/5.25 V | 10 mA | 7.99 mA (ff_hot, 70 C, 5.25 V) | met |
+| both_short: both pins at 0 V | 20 mA | 15.9 mA | met |
+| vreset_limit, vcc_limit: current at 90% of nominal | at least 3 mA | 3.54 mA (VCC) | met |
+| vreset_droop, vcc_droop: current at which the output falls 1% | at least 2 mA | 2.99 mA (VCC, ff_hot, 0 C) | met |
+| vreset_recovery, vcc_recovery: within 1% 400 us after a 200 us short | 1 | 1 | met |
+| vreset_limit_pm, vcc_limit_pm: current-limit loop margin | 45 deg | 79.7 deg (ff_hot, 0 C, 5.25 V) | met |
+| vreset_mismatch_corners, vcc_mismatch_corners: ss_cold and ff_hot | 2.619-2.781 V, 4.074-4.326 V | 2.6520 V, 4.1282 V (ss_cold, 1 mA) | met |
+| goal vreset_budget_v: worst corner error + 3 sigma | 0.081 V | 0.0576 V | met |
+| goal vcc_budget_v | 0.126 V | 0.0916 V | met |
+| crossings.toml: mean +- 3 sigma at 17 crossings, 0/1 mA | 2.619-2.781 V, 4.074-4.326 V | 2.6396 V, 4.1057 V (sf, high passives, 0 C, 4.75 V, 1 mA) | met |
+| crossings.toml goals: worst crossing error + 3 x largest sigma | 0.081 V, 0.126 V | 0.0630 V, 0.0997 V | met |
+| ref_core.toml: drc, lvs, pex; r_ratio (R1/R2 = 18.5 within 1%) | | 18.500 at every corner | met |
+| ref_core.toml fault: one R1 segment strapped | caught | caught by lvs | met |
 
-Tools this project needs, all on the machine: **`signoff`** (the project's sign-off command; its last line is
-the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means every failure is on the pending
-list, `SIGNOFF FAIL` that something failed that is not), ngspice 45 with the SKY130 kit under `$PDK_ROOT`
-(sky130A), GNU make and python3 (the netlist scripts).
+Every run, the crossings and the changes behind these figures are recorded in doc/: the design notes
+(Cravix design notes), the review record (Cravix design review record) and the crossings record (Cravix:
+crossings of the specification's ranges). The last `make check` ended `SIGNOFF OPEN` for cravix.toml,
+because every failing item is on the pending list (signoff/pending), and `SIGNOFF PASS` for the other two.
+It took 9 min on 8 cores.
+
+## 3. Set-up and use
+
+Tools this project needs, all on the machine: **`signoff`** (the project's sign-off command; its last line
+is the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means every failure is on the
+pending list, `SIGNOFF FAIL` that something failed that is not), ngspice 45 with the SKY130 kit under
+`$PDK_ROOT` (sky130A, default /opt/pdk), Magic, netgen and KLayout (the drawn core), GNU make and python3
+(the netlist scripts).
 
 The two set-up commands:
 
     make tran      # the main job: start-up from a supply ramp and the 0-1 mA load step, typical corner
-    make check     # the test command: builds the generated netlists and runs signoff on every configuration
+    make check     # the test command: builds the netlists and the drawn core and runs signoff on every configuration
 
-`make tran` and `make noise` take `CORNER=tt|ss_cold|ff_hot`, `TEMP=0..70` and `VDD=4.75..5.25` (default:
-the corner's own temperature and supply); anything else stops with an error that names what is allowed.
-`make tran` prints the outputs at the three judging instants, `outputs_up` and the load-step dips and peaks;
-`make noise` prints `vreset_uvrms`. While designing, one bench at one corner:
-`signoff sim signoff/cravix.toml BENCH --corner tt`.
+The make targets are listed below. `tran`, `noise` and `lvs` take `CORNER=tt|ss_cold|ff_hot`,
+`TEMP=0..70` and `VDD=4.75..5.25` (default: the corner's own temperature and supply); anything else stops
+with an error that names what is allowed.
+
+| target | what it does and prints |
+|---|---|
+| make tran | draws the core, then start-up and the load step; the outputs at the three judging instants, outputs_up, the load-step dips and peaks |
+| make noise | vreset_uvrms, the .noise of VRESET from 10 Hz to 100 kHz |
+| make layout | draws ref_core into build/mag (Magic, batch) |
+| make lvs | the match of the drawn core (signoff extract), then the dc and noise benches with the core extracted |
+| make core-png | doc/ref_core.png from the extracted GDS |
+| make crossings | the short benches at 29 crossings of process, passives, supply and temperature (outside CI, about 10 min on 8 cores) |
+| make check | signoff run on every configuration in signoff/ |
+
+While designing, one bench at one corner: `signoff sim signoff/cravix.toml BENCH --corner tt`.
 
 CI (`.ci/run`) installs what it uses, prints `signoff/pending`, and runs `make check`.
