@@ -58,22 +58,22 @@ The rows of the specification are listed first.
 | row | limit | worst (where) | range | status |
 |---|---|---|---|---|
 | function_tt, function, startup: outputs up (1 us and 1 ms ramps, 0/70 C, 4.75/5.25 V) | 5 | 5 | 5 | met |
-| vreset: VRESET, 4.75-5.25 V, 0-70 C, 0-1 mA, core extracted | 2.619-2.781 V | 2.7236 V (ss_cold, 27 C, 5.25 V, 0 mA) | 2.6887-2.7236 V | met |
-| vcc: VCC, same conditions | 4.074-4.326 V | 4.2380 V (ss_cold, 27 C, 5.25 V, 0 mA) | 4.1839-4.2380 V | met |
-| vreset_mismatch: mean +- 3 sigma, tt | 2.619-2.781 V | 2.7497 V (0 mA) | 2.6743-2.7497 V | met |
-| vcc_mismatch: mean +- 3 sigma, tt | 4.074-4.326 V | 4.2778 V (0 mA) | 4.1594-4.2778 V | met |
+| vreset: VRESET, 4.75-5.25 V, 0-70 C, 0-1 mA, core extracted | 2.619-2.781 V | 2.7237 V (ss_cold, 27 C, 5.25 V, 0 mA) | 2.6888-2.7237 V | met |
+| vcc: VCC, same conditions | 4.074-4.326 V | 4.2381 V (ss_cold, 27 C, 5.25 V, 0 mA) | 4.1841-4.2381 V | met |
+| vreset_mismatch: mean +- 3 sigma, tt | 2.619-2.781 V | 2.7498 V (0 mA) | 2.6744-2.7498 V | met |
+| vcc_mismatch: mean +- 3 sigma, tt | 4.074-4.326 V | 4.2779 V (0 mA) | 4.1596-4.2779 V | met |
 | vreset_sigma, vcc_sigma (reported) | - | 11.3 mV, 17.9 mV | | reported |
 | vreset_noise: 10 Hz-100 kHz, tt, 0/27/70 C, 0/1 mA | 200 uVrms | 76.8 uVrms (70 C, 1 mA) | 62.1-76.8 | met |
 | vreset_noise_low (stretch) | 100 uVrms | 76.8 uVrms | | met (stretch) |
-| ib0_change, ib1_change: pin 0.6-4.5 V | 2 % | 0.063 % | | met |
+| ib0_change, ib1_change: pin 0.6-4.5 V | 2 % | 0.060 % (ss_cold, 0 C, 4.75 V) | 0.048-0.060 % | met |
 | ib_absolute: IB0 at 2.5 V (reported) | - | 30.7 uA at tt | 27.5-34.6 uA | reported |
 | vref (reported) | - | 0.640 V at tt | 0.635-0.640 V | reported |
-| vreset_psrr: 1 kHz, 0/1 mA, 0/70 C, 4.75/5.25 V | 45 dB | 53.5 dB (ff_hot, 70 C, 4.75 V, 1 mA) | | met |
-| vreset_pm: 0/1 mA, ESR 10/100 mOhm, 0/70 C, 4.75/5.25 V | 45 deg | 53.5 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 53.5-90.0 | met |
-| vcc_pm | 45 deg | 63.1 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 63.1-90.0 | met |
+| vreset_psrr: 1 kHz, 0/1 mA, 0/70 C, 4.75/5.25 V | 45 dB | 54.2 dB (ss_cold, 70 C, 5.25 V, 1 mA) | 54.2-58.2 dB | met |
+| vreset_pm: 0/1 mA, ESR 10/100 mOhm, 0/70 C, 4.75/5.25 V | 45 deg | 53.4 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 53.4-90.0 | met |
+| vcc_pm | 45 deg | 63.0 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 63.0-90.0 | met |
 | iref_pm: each reference loop, 0/70 C, 4.75/5.25 V | 45 deg | 56.0 deg (ff_hot, 0 C, 4.75 V, loop A) | 56.0-69.2 | met |
-| iq: no load, from a transient, tt | 150 uA | 96.0 uA | | met |
-| vreset_drift (stretch) | 50 ppm/C | 91.8 ppm/C (ss_cold) | 82.1-91.8 | missed (stretch) |
+| iq: no load, from a transient, tt | 150 uA | 96.1 uA | | met |
+| vreset_drift (stretch) | 50 ppm/C | 91.9 ppm/C (ss_cold) | 82.1-91.9 | missed (stretch) |
 | model_vreset: model against transistors | 10 mV | - | | not built (pending) |
 | core_area (reported) | - | 6919 um2 | | reported |
 
@@ -85,14 +85,14 @@ design's.
 | vreset_short, vcc_short: pin forced to 0 V, every corner, 0/70 C, 4.75/5.25 V | 10 mA | 7.99 mA (ff_hot, 70 C, 5.25 V) | met |
 | both_short: both pins at 0 V | 20 mA | 15.9 mA | met |
 | vreset_limit, vcc_limit: current at 90% of nominal | at least 3 mA | 3.54 mA (VCC) | met |
-| vreset_droop, vcc_droop: current at which the output falls 1% | at least 2 mA | 2.99 mA (VCC, ff_hot, 0 C) | met |
+| vreset_droop, vcc_droop: current at which the output falls 1% | at least 2 mA | 2.98 mA (VCC, ff_hot, 0 C) | met |
 | vreset_recovery, vcc_recovery: within 1% 400 us after a 200 us short | 1 | 1 | met |
 | vreset_limit_pm, vcc_limit_pm: current-limit loop margin | 45 deg | 79.7 deg (ff_hot, 0 C, 5.25 V) | met |
-| vreset_mismatch_corners, vcc_mismatch_corners: ss_cold and ff_hot | 2.619-2.781 V, 4.074-4.326 V | 2.6520 V, 4.1282 V (ss_cold, 1 mA) | met |
-| goal vreset_budget_v: worst corner error + 3 sigma | 0.081 V | 0.0576 V | met |
-| goal vcc_budget_v | 0.126 V | 0.0916 V | met |
+| vreset_mismatch_corners, vcc_mismatch_corners: ss_cold and ff_hot | 2.619-2.781 V, 4.074-4.326 V | 2.6600-2.7446 V, 4.1373-4.2701 V (ss_cold, 0 mA) | met |
+| goal vreset_budget_v: worst corner error + 3 sigma | 0.081 V | 0.0577 V | met |
+| goal vcc_budget_v | 0.126 V | 0.0917 V | met |
 | crossings.toml: mean +- 3 sigma at 17 crossings, 0/1 mA | 2.619-2.781 V, 4.074-4.326 V | 2.6396 V, 4.1057 V (sf, high passives, 0 C, 4.75 V, 1 mA) | met |
-| crossings.toml goals: worst crossing error + 3 x largest sigma | 0.081 V, 0.126 V | 0.0630 V, 0.0997 V | met |
+| crossings.toml goals: worst crossing error + 3 x largest sigma | 0.081 V, 0.126 V | 0.0615 V, 0.0970 V | met |
 | ref_core.toml: drc, lvs, pex; r_ratio (R1/R2 = 18.5 within 1%) | | 18.500 at every corner | met |
 | ref_core.toml fault: one R1 segment strapped | caught | caught by lvs | met |
 
@@ -100,7 +100,7 @@ Every run, the crossings and the changes behind these figures are recorded in do
 (Cravix design notes), the review record (Cravix design review record) and the crossings record (Cravix:
 crossings of the specification's ranges). The last `make check` ended `SIGNOFF OPEN` for cravix.toml,
 because every failing item is on the pending list (signoff/pending), and `SIGNOFF PASS` for the other two.
-It took 9 min on 8 cores.
+A whole `.ci/run` on a clean clone took 9 min 5 s on 8 cores.
 
 ## 3. Set-up and use
 
