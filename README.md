@@ -97,8 +97,8 @@ design's.
 | ref_core.toml fault: one R1 segment strapped | caught | caught by lvs | met |
 
 Every run, the crossings and the changes behind these figures are recorded in doc/: the design notes
-(Cravix design notes), the review record (Cravix design review record) and the crossings record (Cravix:
-crossings of the specification's ranges). The last `make check` ended `SIGNOFF OPEN` for cravix.toml,
+(Cravix design notes), the review record (Cravix design review record) and the crossings record
+(Cravix crossings record, every crossing with its figures). The last `make check` ended `SIGNOFF OPEN` for cravix.toml,
 because every failing item is on the pending list (signoff/pending), and `SIGNOFF PASS` for the other two.
 A whole `.ci/run` on a clean clone took 9 min 5 s on 8 cores.
 
