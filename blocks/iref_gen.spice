@@ -4,7 +4,7 @@
 .subckt iref_gen avdd vee e_a e_b e_c r1p r1n r2p r2n pb pbc r1s r2s
 * --- cascode gate line pbc
 xpg pbc pbc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 4x P_U density: pbc about AVDD - 2.4 V
-xng pbc n3p vee vee sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 uA sink for pbc, mirrors n3p (2.5 uA at W 15)
+xng pbc n3p vee vee sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 1 uA sink for pbc, mirrors n3p
 * --- amplifier P, PTAT loop
 xtp1 tp1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=18.75 l=20 ad=5.438 as=5.438 pd=38.08 ps=38.08 $ tail 5 uA from pa, not pb: no self path round loop P
 xtp2 tailp pbc tp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tail cascode on pbc
@@ -22,7 +22,7 @@ xnxpa xp xp nxp_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=20 ad=0.522 as=0.522
 xnxpb nxp_m1 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xnxpc xp xp nxp_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xnxpd nxp_m2 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xn5pa pp xp n5p_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24 $ width balances amplifier P at tt, 2x2 stack: four times the area
+xn5pa pp xp n5p_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24 $ output mirror at 13.8 x nxp, 2x2 stack: four times the area
 xn5pb n5p_m1 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
 xn5pc pp xp n5p_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
 xn5pd n5p_m2 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
@@ -30,7 +30,7 @@ xn6pa pb xp n6p_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.2
 xn6pb n6p_m1 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
 xn6pc pb xp n6p_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
 xn6pd n6p_m2 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
-* --- line pp (I_P, about 3.2 uA at tt)
+* --- line pp (I_P, about 3.1 uA at tt)
 xdp1 dp1 pp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ pp diode, L 20 as P_U
 xdp2 pp pbc dp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascoded diode, matches mp1 and qa1
 xmp1 mp1 pp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ I_P into r2p (R2 and Q_c)
@@ -48,7 +48,7 @@ xnxaa xa xa nxa_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=7 l=20 ad=2.03 as=2.03 pd=
 xnxab nxa_m1 xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xnxac xa xa nxa_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xnxad nxa_m2 xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xn5aa pa xa n5a_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04 $ width balances amplifier A at tt, 2x2 stack: four times the area
+xn5aa pa xa n5a_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04 $ output mirror at 2.1 x nxa, 2x2 stack: four times the area
 xn5ab n5a_m1 xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04
 xn5ac pa xa n5a_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04
 xn5ad n5a_m2 xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04
@@ -61,7 +61,7 @@ xda1 da1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=20 ad=2.175 as=2.175 
 xda2 pa pbc da1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ its cascode
 xma1 ma1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ I_A into r1p (R1)
 xma2 r1p pbc ma1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-xqb1 qb1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=14.65 l=20 ad=4.249 as=4.249 pd=29.88 ps=29.88 $ Q_b at 1.95 x I_A: sets the PTAT share, flat over 0-70 C
+xqb1 qb1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=14.65 l=20 ad=4.249 as=4.249 pd=29.88 ps=29.88 $ Q_b at 1.95 x I_A: PTAT share that centres VRESET over the crossings
 xqb2 e_b pbc qb1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=19.53 l=4 ad=5.664 as=5.664 pd=39.64 ps=39.64 $ cascode
 * --- unit line pb: four P_U under P_C carry IREF
 xu1a avdd pb us1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2 series x 2 parallel, as every copy: ratio 1 at every corner
@@ -81,6 +81,6 @@ xs2 pbc det vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218
 xcdet det avdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: det follows the AVDD ramp
 xcrun run vee sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: run held low through the ramp
 * --- compensation
-xcxa xa vee sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1 $ 50 pF: loop A 57 deg at ff, 0 C
+xcxa xa vee sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1 $ 50 pF: loop A 56 deg at ff, 0 C
 xcxp xp vee sky130_fd_pr__cap_mim_m3_1 w=100.0 l=100.0 $ 20 pF: loop P dominant pole
 .ends iref_gen
