@@ -1,11 +1,7 @@
-* blk_mirror: bias_mirror with its real neighbours' loads
-* The reference generator is a bench stand-in built as iref_gen's own gate-line devices: a sink of
-* {iref} into one P_U (2 series x 2 parallel W=15 L=20, the same W/L) under its P_C (W=20 L=4), and
-* {iref}/5 into the pbc diode (W=0.75 L=20). {iref} follows 1/R of a replica unit segment, as IREF
-* does at every resistor corner ({irtrack}=0 holds it at 5 uA). Loads as the neighbours: ir_reset
-* into R0 (53 units), ir_vcc into R_VCC (55 units), ib_ea1/2 from the EA's diode-connected ibias
-* device, VREF 10 pF, IB0/IB1 through 1 kOhm from one column line swept 0.2 to 4.6 V, judged at
-* the pin. ib0_vknee_v is the pin voltage where IB0 is 0.5% below its value at 2.5 V.
+* ==================================================================================================
+* blk_mirror.sp: bias mirror with its neighbours' loads
+* ==================================================================================================
+* The reference generator is a bench stand-in built from iref_gen's own gate-line devices.
 
 .param iref=5u irtrack=1 runit_tt=4999.18
 

@@ -1,8 +1,7 @@
-* blk_ref: reference current generator (ref_core + iref_gen) with one output-setting copy into R0
-* Sign-off deck: models, temperature and .param vdd come from the sign-off tool; defaults below are for
-* hand runs. Figures: iref_ua, vr_v, vr_drift_ppm_c, iref_pm_deg (one line per loop: loop A on the r1s sense
-* wire, then loop P on the r2s sense wire), iref_rr10 sign per loop, iref_psrr_pct_v, idd_gen_ua, startup_1us_ok, startup_1ms_ok,
-* iref_noise_uvrms.
+* ==================================================================================================
+* blk_ref.sp: reference generator with one copy into R0
+* ==================================================================================================
+
 .include ../blocks/ref_core.spice
 .include ../blocks/iref_gen.spice
 .param vdd=5

@@ -1,11 +1,7 @@
-* blk_reg: block bench of the VRESET and VCC regulators, each with its own ea_fc
-* Sign-off deck: the models, the temperature and .param vdd come from the sign-off tool.
-* AVDD from {vdd} through 1 Ohm with a real edge ({tramp}); each regulator fed by a bench {iref}
-* source into ir (standing in for the cascoded PMOS copy in bias_mirror) and an {iref} sink out of
-* its EA's ibias; outputs loaded as the pads are: 1 nH, ESR {esr}, 100 nF, plus a sink {iload}.
-* The ir and ibias sources start {tdel} after the supply ramp ends (start-up check).
-* Loops are broken on the vfb wire (reg vfb -> EA inp) by a Middlebrook double-injection probe:
-* a 0 V source (AC short, DC transparent) and a 0 A current source, injected one at a time.
+* ==================================================================================================
+* blk_reg.sp: VRESET and VCC regulators, each with its own ea_fc
+* ==================================================================================================
+
 .include ../blocks/ea_fc.spice
 .include ../blocks/reg_vreset.spice
 .include ../blocks/reg_vcc.spice
@@ -22,10 +18,8 @@ Vs_rr avdd a_rr 0
 Vs_ea2 avdd a_ea2 0
 Vs_rc avdd a_rc 0
 
-* bench reference and EA bias currents (behavioural sources: noiseless). In the design IREF is
-* VEB/R1 + VT ln8/R2, so it follows 1/R of the unit segment; the bench source does the same:
-* {iref} (the design's IREF at tt, 1.35 V over R0) x R_unit(tt, 27 C)/R_unit(corner, temp), with R_unit read from a replica unit segment
-* ({irtrack}=0 gives a fixed {iref}). en steps the sources on {tdel} after the supply ramp ends.
+* bench stand-ins for the ir copies and EA bias, on {tdel} after the ramp
+* They scale as 1/R of a replica unit segment, as IREF does ({irtrack}=0 holds them fixed).
 Vrsense rsense 0 DC 1
 Xrsense rsense 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 Ven en 0 DC 1 PWL(0 0 {tramp+tdel} 0 {tramp+tdel+1u} 1)
@@ -34,7 +28,7 @@ Bir2 0 ir_vcc I = {iref}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrac
 Bib1 ib_ea1 0 I = {iref}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
 Bib2 ib_ea2 0 I = {iref}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
 
-* VRESET regulator
+* VRESET regulator, vfb wire opened by a double-injection probe
 xrr a_rr 0 ir_reset vr_reset vfb_reset gate_reset vreset reg_vreset
 Vpr1 vfb_reset vfb_reset_ea DC 0 AC 0
 Ipr1 0 vfb_reset_ea DC 0 AC 0

@@ -1,6 +1,7 @@
-* core: the reference core alone, biased by its branch currents as iref_gen biases it
-* Sign-off deck: models, temperature and .param vdd come from the sign-off tool; defaults below are for
-* hand runs. Figures: r1_r2_ratio, r1_kohm, r2_kohm, dveb_mv, dveb_vt_ratio, veb_a_mv.
+* ==================================================================================================
+* core.sp: reference core alone, on its branch currents
+* ==================================================================================================
+
 .include ../blocks/ref_core.spice
 .param vdd=5
 .param ia=2.0u ip=3.2u iqa=3.2u iqb=4.2u

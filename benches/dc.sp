@@ -1,5 +1,7 @@
-* Cravix dc bench: VRESET, VCC and VREF at the operating point, at {vdd}, {iload} and the run's temperature.
-* Whole circuit, every block as transistors; the off-chip reservoirs are open at DC.
+* ==================================================================================================
+* dc.sp: VRESET, VCC and VREF at the operating point
+* ==================================================================================================
+
 .include ../blocks/cravix.spice
 .include board.spice
 

@@ -1,5 +1,7 @@
-* Cravix drift bench: VRESET over 0 to 70 C at no load, box method: (max - min) / (2.70 V * 70 C), in ppm/C.
-* Whole circuit, every block as transistors; a DC sweep of temperature at the corner's process and supply.
+* ==================================================================================================
+* drift.sp: VRESET over 0 to 70 C, box method
+* ==================================================================================================
+
 .include ../blocks/cravix.spice
 .include board.spice
 

@@ -1,12 +1,7 @@
-* Cravix ib bench: the column sinks IB0 and IB1 as their pins move from 0.6 to 4.5 V.
-* The column-line source sweeps behind 1 kOhm; each sink is judged at its own pin voltage:
-* ibN_change_pct = (max - min) / min over pin voltages 0.6 to 4.5 V, in %; ib0_ua with the pin at 2.5 V.
-* The sweep steps 50 mV and the two ends of the window are interpolated, so max and min include the
-* currents at exactly 0.6 and 4.5 V. Each sweep point starts its own gmin stepping under the sign-off's
-* settings, which made a 10 mV sweep take about 4 min a run.
-* ib0_isub_na: the impact-ionisation (substrate) current of IB0's 18 sink devices (six units of splitter,
-* cascode and sink) with its pin at 4.5 V, summed from each device's operating point (needs the schematic).
-* Whole circuit, every block as transistors.
+* ==================================================================================================
+* ib.sp: IB0 and IB1 against their pin voltage
+* ==================================================================================================
+
 .include ../blocks/cravix.spice
 .include board.spice
 
@@ -18,6 +13,8 @@ vcolsrc vcol 0 dc {vcol}
 xdut avdd 0 vreset vcc vref ib0 ib1 cravix
 xboard vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
 
+* The sweep steps 50 mV and the window's ends are interpolated. A 10 mV step took about 4 min a run,
+* because every point starts its own gmin stepping.
 .control
 save v(ib0) v(ib1) v(vcol)
 save @m.xdut.xbm.x0a3.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xbm.x0a2.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xbm.x0a1.msky130_fd_pr__nfet_g5v0d10v5[isub]

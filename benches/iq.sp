@@ -1,6 +1,7 @@
-* Cravix iq bench: supply current with no load, IB0 and IB1 excluded, from a transient (a failed operating
-* point can leave a start-up circuit half on; a transient shows the state that the supply ramp reaches).
-* IB0/IB1 draw their 30 uA from the column-line source, not from AVDD. Whole circuit, every block as transistors.
+* ==================================================================================================
+* iq.sp: supply current with no load
+* ==================================================================================================
+
 .include ../blocks/cravix.spice
 .include board.spice
 
@@ -8,10 +9,12 @@
 
 vsup avdd_s 0 pwl(0 0 {ramp} {vdd})
 rsup avdd_s avdd 1
+* IB0 and IB1 draw from the column line, not from AVDD
 vcolsrc vcol 0 dc {vcol}
 xdut avdd 0 vreset vcc vref ib0 ib1 cravix
 xboard vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
 
+* A transient, not .op: an operating point can leave a start-up circuit half on.
 .option method=gear
 .tran 2u {ramp+1.6m} 0 2u
 .save i(vsup) v(vreset) v(vcc)

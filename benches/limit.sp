@@ -1,7 +1,7 @@
-* Cravix limit bench: phase margin of each regulator's current-limit loop
 * ==================================================================================================
 * limit.sp: current-limit loop margins with the outputs forced low
 * ==================================================================================================
+
 .include loop_top.spice
 .include ea_fc_open.spice
 .include board.spice

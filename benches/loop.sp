@@ -1,7 +1,7 @@
-* Cravix loop bench: return ratio and phase margin of every feedback loop
 * ==================================================================================================
 * loop.sp: return ratio of every feedback loop
 * ==================================================================================================
+
 .include loop_top.spice
 .include board.spice
 

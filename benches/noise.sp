@@ -1,5 +1,7 @@
-* Cravix noise bench: .noise of VRESET integrated from 10 Hz to 100 kHz, at {iload} and the run's temperature.
-* Whole circuit, every block as transistors. The default (sparse) solver: KLU breaks .noise.
+* ==================================================================================================
+* noise.sp: VRESET noise, 10 Hz to 100 kHz
+* ==================================================================================================
+
 .include ../blocks/cravix.spice
 .include board.spice
 
@@ -13,6 +15,7 @@ xboard vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
 iload_r vreset 0 dc {iload}
 iload_c vcc 0 dc {iload}
 
+* Default sparse solver: KLU breaks .noise.
 .control
 noise v(vreset) vsup dec 20 10 100k
 setplot noise2

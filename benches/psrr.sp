@@ -1,5 +1,7 @@
-* Cravix psrr bench: VRESET supply rejection at 1 kHz, at {iload}: AVDD carries 1 V of AC behind 1 Ohm.
-* Whole circuit, every block as transistors.
+* ==================================================================================================
+* psrr.sp: VRESET and VCC supply rejection
+* ==================================================================================================
+
 .include ../blocks/cravix.spice
 .include board.spice
 

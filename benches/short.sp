@@ -1,5 +1,7 @@
-* short.sp  Cravix outputs into a short: current limit and recovery
-* ==============================================================================
+* ==================================================================================================
+* short.sp: outputs into a short, current limit and recovery
+* ==================================================================================================
+
 .include ../blocks/cravix.spice
 .include board.spice
 

@@ -1,7 +1,7 @@
-* Cravix supply bench: a fast supply ramp, then a dip of AVDD to 3 V
 * ==================================================================================================
 * supply.sp: outputs through a 1 us ramp and a 50 us dip
 * ==================================================================================================
+
 .include ../blocks/cravix.spice
 .include board.spice
 

@@ -1,22 +1,21 @@
-* Cravix tran bench: start-up from a supply ramp, then a 0-1 mA load step on both regulators.
-* Prints outputs_up, the number of the five outputs (VRESET, VCC within 3%, VREF within 10%, IB0, IB1
-* within 25% of nominal) that are in their windows 1 ms after the ramp ends AND 100 us after each edge of
-* the load step; then the load-step dips and peaks. Whole circuit, every block as transistors.
+* ==================================================================================================
+* tran.sp: start-up, then a 0 to 1 mA load step
+* ==================================================================================================
+
 .include ../blocks/cravix.spice
 .include board.spice
 
-* Defaults for a run by hand; the sign-off tool's .param lines come later and win.
 .param vdd=5 ramp=100u iload=0 esr=0.01 vcol=2.5
 .param istep=1m tedge=1u
 .param t1={ramp+1m} trise={t1+50u} tfall={trise+400u} tstop={tfall+150u}
 
-* AVDD: a real ramp through 1 Ohm of supply resistance.
+* supply ramp
 vsup avdd_s 0 pwl(0 0 {ramp} {vdd})
 rsup avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
 xdut avdd 0 vreset vcc vref ib0 ib1 cravix
 xboard vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
-* On-chip load sinks on both regulator outputs: {iload} standing, plus the 0-1 mA step with 1 us edges.
+* load sinks, 1 us edges
 iload_r vreset 0 pwl(0 {iload} {trise} {iload} {trise+tedge} {iload+istep} {tfall} {iload+istep} {tfall+tedge} {iload})
 iload_c vcc 0 pwl(0 {iload} {trise} {iload} {trise+tedge} {iload+istep} {tfall} {iload+istep} {tfall+tedge} {iload})
 
@@ -24,7 +23,7 @@ iload_c vcc 0 pwl(0 {iload} {trise} {iload} {trise+tedge} {iload+istep} {tfall} 
 .tran 2u {tstop} 0 2u
 .save v(vreset) v(vcc) v(vref) v(ib0) v(ib1) v(vcol)
 
-* The three instants at which every output is judged.
+* outputs in their windows at three instants
 .meas tran r_a find v(vreset) at={t1}
 .meas tran r_b find v(vreset) at={trise+100u}
 .meas tran r_c find v(vreset) at={tfall+100u}
@@ -46,8 +45,7 @@ iload_c vcc 0 pwl(0 {iload} {trise} {iload} {trise+tedge} {iload+istep} {tfall} 
 + + (p0_a>22.5u && p0_a<37.5u && p0_b>22.5u && p0_b<37.5u && p0_c>22.5u && p0_c<37.5u ? 1 : 0)
 + + (p1_a>22.5u && p1_a<37.5u && p1_b>22.5u && p1_b<37.5u && p1_c>22.5u && p1_c<37.5u ? 1 : 0)'
 
-* Load-step response: the deepest dip after the rising edge and the highest peak after the falling edge,
-* against the value just before each edge (mV).
+* load-step dip and peak
 .meas tran r_min min v(vreset) from={trise} to={tfall}
 .meas tran r_max max v(vreset) from={tfall} to={tstop}
 .meas tran c_min min v(vcc) from={trise} to={tfall}

@@ -1,11 +1,18 @@
-* ==============================================================================
-* iref_gen.spice  IREF loop amplifiers, gate lines and start-up
-* ==============================================================================
+* ==================================================================================================
+* iref_gen.spice: IREF loop amplifiers, gate lines and start-up
+* ==================================================================================================
+
 .subckt iref_gen avdd vee e_a e_b e_c r1p r1n r2p r2n pb pbc r1s r2s
-* --- cascode gate line pbc
+
+* ------------------------------------------------------------------------------------------------
+* Cascode gate line pbc
+* ------------------------------------------------------------------------------------------------
 xpg pbc pbc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 4x P_U density: pbc about AVDD - 2.4 V
 xng pbc n3p vee vee sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 1 uA sink for pbc, mirrors n3p
-* --- amplifier P, PTAT loop
+
+* ------------------------------------------------------------------------------------------------
+* Amplifier P, PTAT loop
+* ------------------------------------------------------------------------------------------------
 xtp1 tp1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=18.75 l=20 ad=5.438 as=5.438 pd=38.08 ps=38.08 $ tail 5 uA from pa, not pb: no self path round loop P
 xtp2 tailp pbc tp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tail cascode on pbc
 xm1p n3p e_b tailp tailp sky130_fd_pr__pfet_g5v0d10v5 w=400 l=16 ad=116 as=116 pd=800.6 ps=800.6 $ 6400 um2: offset x27 to VRESET
@@ -30,14 +37,20 @@ xn6pa pb xp n6p_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.2
 xn6pb n6p_m1 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
 xn6pc pb xp n6p_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
 xn6pd n6p_m2 xp vee vee sky130_fd_pr__nfet_g5v0d10v5 w=24.83 l=20 ad=7.201 as=7.201 pd=50.24 ps=50.24
-* --- line pp (I_P, about 3.1 uA at tt)
+
+* ------------------------------------------------------------------------------------------------
+* Line pp (I_P, about 3.1 uA at tt)
+* ------------------------------------------------------------------------------------------------
 xdp1 dp1 pp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ pp diode, L 20 as P_U
 xdp2 pp pbc dp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascoded diode, matches mp1 and qa1
 xmp1 mp1 pp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ I_P into r2p (R2 and Q_c)
 xmp2 r2p pbc mp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
 xqa1 qa1 pp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ Q_a bias: one copy of I_P
 xqa2 e_a pbc qa1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-* --- amplifier A, VEB loop
+
+* ------------------------------------------------------------------------------------------------
+* Amplifier A, VEB loop
+* ------------------------------------------------------------------------------------------------
 xta1 ta1 pb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ tail 2.5 uA: a pb copy (half P_U)
 xta2 taila pbc ta1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail cascode on pbc
 xm1a n3a e_a taila taila sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ input pair: 200 um2, gm/ID about 19 at 1.25 uA
@@ -56,20 +69,29 @@ xn6aa pb xa n6a_m1 vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.2
 xn6ab n6a_m1 xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04
 xn6ac pb xa n6a_m2 vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04
 xn6ad n6a_m2 xa vee vee sky130_fd_pr__nfet_g5v0d10v5 w=14.73 l=20 ad=4.272 as=4.272 pd=30.04 ps=30.04
-* --- line pa (I_A, about 2.0 uA at tt)
+
+* ------------------------------------------------------------------------------------------------
+* Line pa (I_A, about 2.0 uA at tt)
+* ------------------------------------------------------------------------------------------------
 xda1 da1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ pa diode
 xda2 pa pbc da1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ its cascode
 xma1 ma1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ I_A into r1p (R1)
 xma2 r1p pbc ma1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 xqb1 qb1 pa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=14.65 l=20 ad=4.249 as=4.249 pd=29.88 ps=29.88 $ Q_b at 1.95 x I_A: PTAT share that centres VRESET over the crossings
 xqb2 e_b pbc qb1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=19.53 l=4 ad=5.664 as=5.664 pd=39.64 ps=39.64 $ cascode
-* --- unit line pb: four P_U under P_C carry IREF
+
+* ------------------------------------------------------------------------------------------------
+* Unit line pb: four P_U under P_C carry IREF
+* ------------------------------------------------------------------------------------------------
 xu1a avdd pb us1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2 series x 2 parallel, as every copy: ratio 1 at every corner
 xu1b us1 pb u1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xu1c avdd pb us2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xu1d us2 pb u1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xu2 pb pbc u1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ P_C, pb at its drain
-* --- start-up
+
+* ------------------------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------------------------
 * While off, pb sits at AVDD and run low, so ps lifts det and s1, s2 pull pb and pbc down. Once amplifier
 * P carries current, nd pulls det low, pr lifts run and ps turns off, so nothing flows here while running.
 xps det run avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up of det, 1 uA at most
@@ -80,7 +102,11 @@ xs1 pb det vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 
 xs2 pbc det vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up pull on pbc: cascodes conduct first
 xcdet det avdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: det follows the AVDD ramp
 xcrun run vee sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: run held low through the ramp
-* --- compensation
+
+* ------------------------------------------------------------------------------------------------
+* Compensation
+* ------------------------------------------------------------------------------------------------
 xcxa xa vee sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1 $ 50 pF: loop A 56 deg at ff, 0 C
 xcxp xp vee sky130_fd_pr__cap_mim_m3_1 w=100.0 l=100.0 $ 20 pF: loop P dominant pole
+
 .ends iref_gen
