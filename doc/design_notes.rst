@@ -300,3 +300,11 @@ Each case below was run with the supply bench (benches/supply.sp: a 1 us ramp, t
 - IREF's supply sensitivity at 1 kHz passes the architecture's 0.1 %/V budget at sf and fs with high
   passives, 70 C, 5.25 V (Cravix crossings record). The row vreset_psrr, which the budget serves, is met
   at every crossing.
+
+VRESET drift (the stretch row vreset_drift, 82-92 ppm/C against 50) was looked at once more with
+``signoff sim signoff/cravix.toml drift --corner tt,ss_cold,ff_hot`` on 2026-12-24 (reference core
+extracted). At tt VRESET rises from 2.7016 V at 0 C to 2.7180 V at 40 C and falls to 2.7088 V at 70 C,
+a parabola of 0.0102 mV/C2, so even a centred peak would leave 66 ppm/C. The bow comes from the PTAT term
+VT ln(8 I_Qb/I_P), because I_Qb follows I_A (the VEB term) and the ratio falls with temperature. Biasing
+Q_b from pp instead, so that the ratio is constant, gave 1062 ppm/C at tt: the PTAT share then needs a
+new R1/R2 ratio and a redrawn core, which was not done.
