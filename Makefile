@@ -48,7 +48,7 @@ netlists:
 
 # The test command: build what is built from source, then every configuration in signoff/ (the locked
 # limits files are included by them, not run).
-check: netlists layout
+check: test netlists layout
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
 
@@ -102,3 +102,48 @@ lvs: args layout
 core-png: layout
 	$(SIGNOFF) extract $(CORE) ref_core
 	klayout -zz -r layout/plot_core.py -rd gds=$(BUILD)/extracted/ref_core.gds -rd png=doc/ref_core.png
+
+# ---- Verilog-A model ----
+# model  fits model/cravix.va from block runs at CORNER (the model bench) and prints its parameters
+# sweep  fits at every corner, then runs the model over 0-70 C in 1 C steps at 4.75, 5.0 and 5.25 V,
+#        0 and 1 mA, into build/sweep/model_sweep.csv (outside CI)
+MODEL_OUT   := $(BUILD)/model
+SWEEP_OUT   := $(BUILD)/sweep
+MODEL_JOBS  ?= 2
+CORNER_LIST := $(shell echo $(CORNERS) | tr ' ' ',')
+
+.PHONY: model sweep
+model: args layout
+	rm -rf $(MODEL_OUT)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) -j $(MODEL_JOBS) --out $(MODEL_OUT)
+	@test -s $(MODEL_OUT)/spec/model/$(CORNER)/params.txt \
+	  || { echo "error: the model bench wrote no parameters at $(CORNER)" >&2; exit 1; }
+	cat $(MODEL_OUT)/spec/model/$(CORNER)/params.txt
+
+# The run folders are removed first, so a corner that fails leaves no old rows behind.
+sweep: layout
+	rm -rf $(SWEEP_OUT)/runs
+	@status=0; \
+	  $(SIGNOFF) sim $(CONFIG) model_sweep --corner $(CORNER_LIST) -j $(MODEL_JOBS) --out $(SWEEP_OUT)/runs \
+	    || status=1; \
+	  python3 model/fit.py --merge $(SWEEP_OUT)/runs --csv $(SWEEP_OUT)/model_sweep.csv --corners $(CORNER_LIST) \
+	    --title "signoff sim $(CONFIG) model_sweep --corner $(CORNER_LIST) (make sweep), Verilog-A model fitted from block runs at each corner, $$(date -u '+%F %H:%M UTC')" \
+	    || status=1; \
+	  exit $$status
+
+# ---- Datasheet curves ----
+# plots   the datasheet's PNGs in doc/: the curve benches at tt, PLOT_SAMPLES mismatch samples at tt
+#         and the model sweep (build/sweep/model_sweep.csv); runs land in build/plots
+PLOT_SAMPLES ?= 300
+
+.PHONY: plots
+plots: layout
+	@python3 -c 'import matplotlib' 2> /dev/null || python3 -m pip install --no-cache-dir matplotlib
+	python3 benches/plots.py --samples $(PLOT_SAMPLES) --build $(BUILD)/plots --doc doc
+
+# ---- Python tests ----
+# test  pytest of every Python script (tests/); no test collected (exit 5) fails like any other code.
+# -B and no cacheprovider keep pytest from writing caches into the tree.
+.PHONY: test
+test:
+	python3 -B -m pytest -q -p no:cacheprovider tests

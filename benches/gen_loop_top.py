@@ -43,7 +43,7 @@ def top_level(lines):
 
 
 def copy_with(body, name, ports, change):
-    out, done = [], set()
+    out, done = [], []
     for line in body:
         words = line.split()
         if words[:2] == [".subckt", TOP]:
@@ -62,10 +62,11 @@ def open_loop_wires(words, done):
     hit = False
     for number, (instance, pin, net, new) in enumerate(LOOP_WIRES):
         if words[0] == instance:
-            if words[pin + 1] != net:
-                sys.exit(f"gen_loop_top: {instance} pin {pin} is {words[pin + 1]}, expected {net}")
+            if len(words) <= pin + 1 or words[pin + 1] != net:
+                found = words[pin + 1] if len(words) > pin + 1 else "missing"
+                sys.exit(f"gen_loop_top: {instance} pin {pin} is {found}, expected {net}")
             words[pin + 1] = new
-            done.add(number)
+            done.append(number)
             hit = True
     return words if hit else None
 
@@ -75,7 +76,7 @@ def open_limit_loops(words, done):
         if words[0] == instance:
             if words[-1] != cell:
                 sys.exit(f"gen_loop_top: {instance} is a {words[-1]}, expected {cell}")
-            done.add(number)
+            done.append(number)
             return words[:-1] + [net, gate, opened]
     return None
 
@@ -85,13 +86,17 @@ def main(source, target):
 
     ports = [net for _, _, net, _ in LOOP_WIRES] + [new for _, _, _, new in LOOP_WIRES]
     loop, done = copy_with(body, "cravix_loop", ports, open_loop_wires)
-    if len(done) != len(LOOP_WIRES):
-        sys.exit("gen_loop_top: not every loop wire was found in the top level")
+    if sorted(done) != list(range(len(LOOP_WIRES))):
+        sys.exit("gen_loop_top: every loop wire must be found exactly once in the top level")
+    # the driving side must still hold each opened net, or the copy would leave a port unconnected
+    for instance, pin, net, new in LOOP_WIRES:
+        if not any(net in line.split() for line in loop[1:] if not line.startswith("*")):
+            sys.exit(f"gen_loop_top: {net} reaches only {instance} pin {pin}, so it is no loop wire")
 
     ports = [net for *_, net, _ in LIMIT_CELLS] + [gate for *_, gate in LIMIT_CELLS]
     limit, done = copy_with(body, "cravix_limit", ports, open_limit_loops)
-    if len(done) != len(LIMIT_CELLS):
-        sys.exit("gen_loop_top: not every error amplifier was found in the top level")
+    if sorted(done) != list(range(len(LIMIT_CELLS))):
+        sys.exit("gen_loop_top: every error amplifier must be found exactly once in the top level")
 
     head = [
         "* " + "=" * 98,

@@ -110,7 +110,8 @@ def opened(source):
             line = ".ends ea_fc_open"
         elif line.startswith("XMcl "):
             words = line.split(" ")
-            assert words[2] == "sn", "Mcl's gate is no longer on sn"
+            if words[2] != "sn":
+                sys.exit("gen_ea_fc.py: Mcl's gate is no longer on sn")
             words[2] = "sn_gate"
             line = " ".join(words)
         elif not line.startswith("X") and not line.startswith("."):

@@ -111,6 +111,139 @@ bench simulates it as extracted (capacitance only, 199.9 fF of wiring). An rc ex
 18.48 against 18.50 and moved delta-VEB by 0.17 mV, most of it the kit cell's own emitter contacts, which
 the device model already holds, so capacitance-only extraction stays the setting.
 
+1.8 Verilog-A model
+~~~~~~~~~~~~~~~~~~~
+
+model/cravix.va gives the DC behaviour of the top level (ports avdd, vee, vreset, vcc, vref, ib0, ib1)
+in the design's own terms. OpenVAF compiles it, and model/fit.py takes every parameter from block runs
+at the run's corner. One unit-segment law serves every resistor, R_u(T) = ru (1 + ru_tc1 dT + ru_tc2 dT^2)
+with dT = T - 27 C, and each resistor is its unit count times R_u times a fitted k (R1 74, R2 4, R0 53,
+R_VCC 55, R3 25 units). The equations are listed below.
+
+- Loop A: I_A = (VEB + vos_a(T)) / R1, with VEB(T) = veb_g0 (1 - T/Tn) + veb_nom T/Tn - veb_xti VT ln(T/Tn).
+- Loop P: I_P R2 = n_e(T) VT ln(8 kb(T) I_A / I_P) + vos_p(T), solved by Newton steps inside the model.
+- IREF = (k_a I_A + k_p I_P) (1 + iref_sv dVDD).
+- Each regulator: V = stack (k_r n R_u IREF + vos(T) + vos_sv dVDD - dVSG(I) (1 + a_ea_tc dT) / a_ea),
+  where dVSG(I) = s_pass (1 + s_pass_tc dT) ln(1 + I / i_knee) is the pass gate's swing with load. The
+  load current is drawn from AVDD.
+- VREF = k_vref(T, VDD) IREF R3.
+- IB = 6 k_ib(T, VDD) IREF (1 + g_ib (V_pin - 2.5 V)) (1 - exp(-V_pin / v_knee)).
+
+The load term is not a plain output resistance because the pass device's gate swing is strongly
+non-linear in current: at tt, 0 C, it is 0.287 V from 0 to 0.5 mA and 0.062 V from 0.5 to 1 mA.
+
+The fit uses four block runs. A unit segment is run at nine temperatures. ref_core, iref_gen and
+bias_mirror run with each copy into its real load (R0, R_VCC, the ea_fc bias diode, 10 pF on VREF and
+the 1 kOhm column lines) at nine temperatures and three supplies, with 0 V meters in R1's foot and in
+Q_b's and R2's feeds. Each regulator with its own ea_fc is fed with the copy currents that the reference
+run measured at the same temperature and supply, at 0, 0.5 and 1 mA. The model and the top level on
+transistors are then run at 0, 27 and 70 C, 4.75 and 5.25 V, 0 and 1 mA. The command bench receives the
+reference core as extracted from its layout, like every whole-circuit bench, so the fit and the
+comparison both see the drawn core.
+
+The table below gives the parameters as fitted at tt (``signoff sim signoff/cravix.toml model --corner
+tt``, 2026-12-24). ``make model CORNER=...`` prints them for any corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - parameters
+     - value at tt
+     - fitted from
+   * - ru, ru_tc1, ru_tc2
+     - 4999.18 Ohm, 4.850e-4 /K, 1.168e-6 /K2
+     - unit segment, 0-70 C
+   * - k_r1, k_r2
+     - 1.000000, 1.000000
+     - V/I of R1 and R2, reference run
+   * - veb_g0, veb_nom, veb_xti
+     - 1.0741 V, 0.73571 V, 6.885
+     - v(e_a) over temperature
+   * - vos_a, vos_a_tc1, vos_a_tc2
+     - 1.189 mV, 1.527e-4 V/K, 1.94e-7 V/K2
+     - v(r1p) - v(e_a)
+   * - kb, kb_tc
+     - 1.94611, 2.1e-6 /K
+     - I_Qb / I_A
+   * - n_e, n_e_tc1, n_e_tc2
+     - 1.05256, 2.92e-5 /K, -7.5e-7 /K2
+     - (v(e_b) - v(e_c)) / (VT ln(8 I_Qb / I_P))
+   * - vos_p, vos_p_tc1, vos_p_tc2
+     - 70.7 uV, -2.06e-5 V/K, -6.1e-8 V/K2
+     - I_P R2 - dVEB
+   * - k_a, k_p, iref_sv
+     - 1.000185, 0.999360, -3.64e-4 /V
+     - the R0 copy's current on I_A and I_P, 4.75-5.25 V
+   * - k_vcc
+     - 0.999997
+     - ir_vcc / ir_reset
+   * - k_vref, k_vref_tc, k_vref_sv
+     - 1.000223, -5.8e-7 /K, 6.83e-4 /V
+     - v(vref) / (R3 IREF)
+   * - k_ib, k_ib_tc, k_ib_sv, g_ib, v_knee
+     - 1.000213, -1.7e-7 /K, 1.74e-4 /V, 3.36e-5 /V, 73.1 mV
+     - IB0 / (6 IREF), pin 0.27-4.47 V
+   * - k_r0, stack_reset
+     - 1.000000, 2.000000
+     - v(ir) / (I 53 R_u), VRESET / vfb
+   * - vos_reset, _tc1, _tc2, _sv
+     - 2.210 mV, 4.46e-5 V/K, 4.2e-8 V/K2, 6.19e-4 V/V
+     - vfb - vr
+   * - a_ea_reset, a_ea_reset_tc
+     - 97.7, 2.26e-3 /K
+     - vfb - vr against the pass gate's swing
+   * - s_pass_reset, _tc, i_knee_reset
+     - 97.5 mV, 1.51e-3 /K, 24.8 uA
+     - AVDD - gate at 0, 0.5 and 1 mA
+   * - k_rvcc, stack_vcc
+     - 1.000000, 3.000000
+     - as for VRESET
+   * - vos_vcc, _tc1, _tc2, _sv
+     - 1.698 mV, 4.33e-5 V/K, 4.0e-8 V/K2, 7.04e-4 V/V
+     - as for VRESET
+   * - a_ea_vcc, a_ea_vcc_tc
+     - 98.0, 2.23e-3 /K
+     - as for VRESET
+   * - s_pass_vcc, _tc, i_knee_vcc
+     - 106.4 mV, 1.62e-3 /K, 36.2 uA
+     - as for VRESET
+
+The model's VRESET agrees with the transistors within 0.20 mV at tt, 0.23 mV at ss_cold and 0.18 mV at
+ff_hot, against the specification's 10 mV; the largest difference is at 70 C, 4.75 V and 1 mA at every
+corner. The model has no dynamics, does not model a regulator that sinks current, and draws from AVDD
+only the load currents and the VREF feed. ``make sweep`` runs it over 0-70 C in 1 C steps (Cravix
+datasheet, section 10).
+
+1.9 Planted faults
+~~~~~~~~~~~~~~~~~~
+
+Three slips are kept as patches in tests/faults/, each applied by signoff to a copy of the project and
+each caught by a row or check that passes without it. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 44 28
+
+   * - patch
+     - slip
+     - caught by
+   * - ref_core_r1_bypass
+     - one R1 segment of the drawn core strapped by metal1
+     - lvs of signoff/ref_core.toml
+   * - vreset_diode_body
+     - the upper VRESET divider diode with its body on avdd instead of its own source
+     - row vreset (dc bench)
+   * - vreset_r0_short
+     - R0 typed out with 52 unit segments instead of 53
+     - row model_vreset_centre (the model's own VRESET)
+
+R0 one segment short lowers VRESET by about 51 mV. The locked vreset row (within 3%) does not see it,
+because the worst corner is 11 mV low, but the model follows the block runs and its VRESET falls to
+2.6576 V at ss_cold and 2.6506 V at ff_hot, under the 2.66 V of model_vreset_centre (run on a patched copy,
+``signoff sim signoff/cravix.toml model --corner tt,ss_cold,ff_hot``, 2026-12-24). That row holds the
+untrimmed centre within 40 mV of 2.70 V, the one-die budget of 81 mV less 3 sigma of mismatch.
+
 2. Design failures
 ------------------
 
@@ -282,6 +415,14 @@ converge and ngspice's transient fallback left VRESET near -1.2 V. A transient o
 at 2.6669 V, and the same sample with resistive loads converged directly, so the circuit was sound. With
 the circuit of section 2.14 the same samples converge (signoff/crossings.toml, every crossing). No change
 was made to the bench. A false point shows as an output far outside its window, so it cannot pass a row.
+
+2.20 Curved emission coefficient in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fit took the PNPs' emission coefficient as linear in temperature. It left I_P up to 390 ppm
+and IREF up to 230 ppm off, VRESET 0.7 mV off at 0 and 70 C, and model_vreset at 0.83 mV (tt). The
+measured coefficient is curved (1.0512 at 0 C, 1.0529 at 45 C, 1.0524 at 70 C), so a quadratic law
+(n_e_tc1, n_e_tc2) was fitted, which gave 0.20, 0.23 and 0.18 mV at tt, ss_cold and ff_hot.
 
 3. Seen and not acted on
 ------------------------

@@ -2,6 +2,8 @@
 # plot_core.py: PNG of the drawn reference core
 # ------------------------------------------------------------------------------
 # klayout -zz -r layout/plot_core.py -rd gds=build/extracted/ref_core.gds -rd png=doc/ref_core.png
+import os
+
 import pya
 
 # ---- Layers shown (GDS layer/datatype, colour, stipple)
@@ -20,9 +22,20 @@ OVERVIEW_HEIGHT = 150
 ZOOM = pya.DBox(-1.0, -1.0, 74.0, 27.5)      # the PNP array and the row's left end, um
 ZOOM_HEIGHT = int(WIDTH * ZOOM.height() / ZOOM.width())
 
+# ---- Read and check the input
+# KLayout leaves a missing -rd variable undefined and writes a blank picture of an empty layout.
+for variable in ("gds", "png"):
+    if variable not in globals():
+        raise RuntimeError(f"plot_core.py: -rd {variable}=... is missing")
+
 layout = pya.Layout(True)
 layout.read(gds)
+if layout.cells() == 0:
+    raise RuntimeError(f"plot_core.py: {gds} holds no cell")
 top = layout.top_cell()
+shown = [layout.find_layer(*[int(n) for n in source.split("/")]) for _, source, _, _ in LAYERS]
+if not any(index is not None and not top.bbox_per_layer(index).empty() for index in shown):
+    raise RuntimeError(f"plot_core.py: {top.name} in {gds} has no shape on the layers shown")
 
 # Kit cells carry dimension notes as text; only the top cell's port names are shown.
 for cell in layout.each_cell():
@@ -71,4 +84,12 @@ for y in range(OVERVIEW_HEIGHT):
 for y in range(ZOOM_HEIGHT):
     for x in range(WIDTH):
         image.set_pixel(x, OVERVIEW_HEIGHT + y, zoom.pixel(x, y))
-image.write_png(png)
+# write_png fails silently (an unwritable path leaves no file), so the picture is written beside the
+# target and moved into place only once it reads back as a PNG.
+partial = png + ".partial"
+if os.path.exists(partial):
+    os.remove(partial)
+image.write_png(partial)
+if not os.path.isfile(partial) or open(partial, "rb").read(8) != b"\x89PNG\r\n\x1a\n":
+    raise RuntimeError(f"plot_core.py: could not write {png}")
+os.replace(partial, png)

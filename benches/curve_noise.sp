@@ -1,0 +1,31 @@
+* Cravix datasheet curve: VRESET noise density from 10 Hz to 100 kHz
+* ==================================================================================================
+* curve_noise.sp: VRESET output noise density
+* ==================================================================================================
+.include ../blocks/cravix.spice
+.include board.spice
+
+.param vdd=5 iload=0 esr=0.01 vcol=2.5
+
+* ---- Supply, board and loads
+vsup    avdd_s 0 dc {vdd} ac 1
+rsup    avdd_s avdd 1
+vcolsrc vcol 0 dc {vcol}
+xdut    avdd 0 vreset vcc vref ib0 ib1 cravix
+xboard  vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
+iload_r vreset 0 dc {iload}
+iload_c vcc 0 dc {iload}
+
+* ---- Density and its integral
+* The default (sparse) solver: KLU breaks .noise.
+.control
+noise v(vreset) vsup dec 20 10 100k
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata curve_noise.dat onoise_spectrum
+setplot noise2
+let vreset_uvrms = onoise_total*1e6
+print vreset_uvrms
+.endc
+.end

@@ -1,0 +1,31 @@
+* Cravix datasheet curve: VRESET and VCC supply rejection from 10 Hz to 1 MHz
+* ==================================================================================================
+* curve_psrr.sp: supply rejection against frequency
+* ==================================================================================================
+.include ../blocks/cravix.spice
+.include board.spice
+
+.param vdd=5 iload=0 esr=0.01 vcol=2.5
+
+* ---- Supply, board and loads
+* AVDD carries 1 V of AC behind 1 Ohm.
+vsup    avdd_s 0 dc {vdd} ac 1
+rsup    avdd_s avdd 1
+vcolsrc vcol 0 dc {vcol}
+xdut    avdd 0 vreset vcc vref ib0 ib1 cravix
+xboard  vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
+iload_r vreset 0 dc {iload}
+iload_c vcc 0 dc {iload}
+
+* ---- Rejection in dB
+.control
+save v(vreset) v(vcc)
+ac dec 20 10 1meg
+let vreset_psrr_db = -vdb(vreset)
+let vcc_psrr_db = -vdb(vcc)
+set wr_singlescale
+set wr_vecnames
+wrdata curve_psrr.dat vreset_psrr_db vcc_psrr_db
+meas ac vreset_db find vreset_psrr_db at=1k
+.endc
+.end

@@ -1,0 +1,40 @@
+* Cravix datasheet curve: VRESET and VCC through a 0 to 1 mA load step
+* ==================================================================================================
+* curve_step.sp: load-step response of both regulators
+* ==================================================================================================
+.include ../blocks/cravix.spice
+.include board.spice
+
+.param vdd=5 iload=0 esr=0.01 vcol=2.5
+.param istep=1m tedge=1u trise=100u tfall=500u tstop=700u
+
+* ---- Supply, board and loads
+* The run starts from the operating point; both sinks step together with 1 us edges.
+vsup    avdd_s 0 dc {vdd}
+rsup    avdd_s avdd 1
+vcolsrc vcol 0 dc {vcol}
+xdut    avdd 0 vreset vcc vref ib0 ib1 cravix
+xboard  vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
+iload_r vreset 0 pwl(0 {iload} {trise} {iload} {trise+tedge} {iload+istep} {tfall} {iload+istep} {tfall+tedge} {iload})
+iload_c vcc 0 pwl(0 {iload} {trise} {iload} {trise+tedge} {iload+istep} {tfall} {iload+istep} {tfall+tedge} {iload})
+
+* ---- Step
+.option method=gear
+.tran 0.2u {tstop} 0 0.5u
+.save v(vreset) v(vcc)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata curve_step.dat v(vreset) v(vcc)
+
+* ---- Dips under the rising edge (times as trise and tfall)
+meas tran r_pre find v(vreset) at=100u
+meas tran r_min min v(vreset) from=100u to=500u
+meas tran c_pre find v(vcc) at=100u
+meas tran c_min min v(vcc) from=100u to=500u
+let vreset_dip_mv = (r_pre-r_min)*1e3
+let vcc_dip_mv = (c_pre-c_min)*1e3
+print vreset_dip_mv vcc_dip_mv
+.endc
+.end

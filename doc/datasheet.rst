@@ -1,0 +1,532 @@
+Cravix datasheet
+================
+
+1. Description
+--------------
+
+Cravix is a 5 V bias generator for the readout of an intra-oral dental X-ray CMOS image sensor, built on
+SKY130 (sky130A) with g5v0d10v5 devices, substrate PNPs, res_high_po resistors and cap_mim_m3_1
+capacitors. From one supply AVDD it makes a 2.70 V low-noise pixel-reset supply (VRESET), a 4.20 V
+row-select supply (VCC), a 0.64 V gate reference (VREF) and two 30 uA column sinks (IB0 and IB1). Every
+output is set by one reference current IREF = VEB/R1 + dVEB/R2 (5.1 uA at tt), and no output is trimmed.
+
+Each regulator forms its reference vr = R x IREF across a string of resistor segments, filters it with
+2 MOhm and 50 pF, and closes its loop through a stack of equal PMOS diodes, each in its own n-well with
+its body on its own source. VRESET is therefore 2 vr and VCC is 3 vr. A folded-cascode error amplifier
+drives a PMOS pass device through a source follower, and the 100 nF off-chip reservoir sets the dominant
+pole. Each error amplifier also holds its regulator's current limit, 5.9-8.0 mA into a short.
+
+The blocks are connected as shown below.
+
+::
+
+    ref_core <--> iref_gen --- pb, pbc (AVDD-referred gate lines) ---> bias_mirror
+    PNP 4:4:32    two loop amplifiers,                                   |
+    R1 74 units   Kelvin sense, start-up                                 +-- ir_reset --> reg_vreset --> VRESET
+    R2 4 units                                                           |    R0 53 units, 2 diodes
+    (drawn)                                                              +-- ir_vcc ----> reg_vcc -----> VCC
+                                                                         |    R_VCC 55 units, 3 diodes
+                                                                         +-- ib_ea1, ib_ea2 --> ea_fc x2
+                                                                         |    (pass gate, current limit)
+                                                                         +-- R3 25 units -------------> VREF
+                                                                         +-- 6 units each ------------> IB0, IB1
+
+The reference core (ref_core) is drawn as a common-centroid PNP array with a full ring of dummies and
+an interleaved resistor row. It measures 257.2 x 26.9 um (6919 um2) and is shown below.
+
+.. image:: ref_core.png
+   :width: 100%
+
+2. Pins
+-------
+
+The top level (cravix) has the ports listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - pin
+     - type
+     - function
+   * - AVDD
+     - supply
+     - 4.75 to 5.25 V
+   * - VEE
+     - ground
+     - substrate, PNP bases and collectors, every return
+   * - VRESET
+     - output
+     - 2.70 V pixel-reset supply, 0 to 1 mA, 100 nF off chip
+   * - VCC
+     - output
+     - 4.20 V row-select supply, 0 to 1 mA, 100 nF off chip
+   * - VREF
+     - output
+     - 0.64 V gate reference (R3 x IREF), high impedance, gate loads only
+   * - IB0, IB1
+     - output
+     - 30 uA column sinks, pin at 0.6 to 4.5 V
+
+3. Operating conditions
+-----------------------
+
+Every figure in this datasheet holds under the conditions below unless a table gives others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - condition
+     - min
+     - typ
+     - max
+   * - AVDD (V)
+     - 4.75
+     - 5.0
+     - 5.25
+   * - temperature (C)
+     - 0
+     - 27
+     - 70
+   * - load on VRESET and on VCC, on chip (mA)
+     - 0
+     -
+     - 1
+   * - reservoir on VRESET and on VCC (nF)
+     -
+     - 100
+     -
+   * - reservoir ESR (mOhm)
+     - 10
+     -
+     - 100
+   * - bond inductance (nH)
+     -
+     - 1
+     -
+   * - IB0 and IB1 pin voltage (V)
+     - 0.6
+     -
+     - 4.5
+   * - VREF load (pF)
+     -
+     - 10
+     -
+
+The process corners are tt (5.0 V, 27 C), ss_cold (ss, resistors and capacitors high, 4.75 V, 0 C) and
+ff_hot (ff, resistors and capacitors low, 5.25 V, 70 C). Each binding figure is also swept over supply,
+temperature, load and ESR at each corner.
+
+4. Runs behind the figures
+--------------------------
+
+Every figure below names one of the runs in this table. All were made on 2026-12-24 with ngspice 45 and
+the SKY130 kit. In every run the reference core is extracted from its layout (capacitance only) and every
+other block is the schematic. No figure in sections 5 to 9 comes from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - run
+     - command
+     - content
+   * - S
+     - ``make check`` (``signoff run`` of the three configurations in signoff/)
+     - every row at tt, ss_cold and ff_hot with its own sweep, and the mismatch rows with 30 fixed-seed samples
+   * - X
+     - ``make crossings`` (Cravix crossings record, section 2)
+     - 29 crossings of process, passives, supply and temperature, 30 samples each
+   * - C
+     - ``make plots``: ``signoff sim signoff/cravix.toml BENCH --corner tt -j 2`` for the benches
+       curve_noise, curve_loop and curve_psrr (``--at iload=0,0.001``), curve_step and curve_ib
+     - the typical curves of section 7, tt, 27 C, 5.0 V, ESR 10 mOhm
+   * - M
+     - ``make plots``: ``signoff sim signoff/cravix.toml dc --corner tt -j 2 --samples 300``
+     - 300 fixed-seed mismatch samples at 0 and 1 mA, and the nominal dc rows at tt
+   * - T
+     - ``signoff sim signoff/cravix.toml tran --corner tt -j 2``
+     - start-up and load step at tt, both ramps, 0 and 70 C, 4.75 and 5.25 V
+   * - P
+     - ``signoff sim signoff/cravix.toml supply --corner tt,ss_cold,ff_hot --at temp=0,70``
+       (Cravix design notes, section 3)
+     - 1 us supply ramp, then a 50 us dip of AVDD to 3 V
+
+5. Electrical characteristics
+-----------------------------
+
+The table below gives each output over the three corners and the conditions of section 3. Min and max are
+the extremes over the corners and their sweeps, and typ is tt at 27 C, 5.0 V and no load unless the
+conditions say otherwise. The limit column holds the specification's limit, or the design's own bound
+where the row is the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 9 9 9 13 6 8
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - limit
+     - unit
+     - run
+   * - VRESET
+     - 4.75-5.25 V, 0-70 C, 0-1 mA
+     - 2.6888
+     - 2.7162
+     - 2.7237
+     - 2.619-2.781
+     - V
+     - S, M
+   * - VCC
+     - 4.75-5.25 V, 0-70 C, 0-1 mA
+     - 4.1841
+     - 4.2262
+     - 4.2381
+     - 4.074-4.326
+     - V
+     - S, M
+   * - VRESET load regulation
+     - tt, 0 to 1 mA, 27 C, 4.75/5.25 V
+     - 7.3
+     -
+     - 7.4
+     -
+     - mV
+     - M
+   * - VCC load regulation
+     - tt, 0 to 1 mA, 27 C, 4.75/5.25 V
+     - 10.8
+     -
+     - 11.0
+     -
+     - mV
+     - M
+   * - VRESET line regulation
+     - tt, 4.75 to 5.25 V, 27 C
+     -
+     - 0.1
+     -
+     -
+     - mV
+     - M
+   * - VRESET drift (box)
+     - 0-70 C, no load
+     - 82.1
+     -
+     - 91.9
+     - 50 (stretch, missed)
+     - ppm/C
+     - S
+   * - VRESET noise
+     - 10 Hz-100 kHz, tt, 0/27/70 C, 0/1 mA
+     - 62.1
+     - 63.9
+     - 76.8
+     - 200 (stretch 100)
+     - uVrms
+     - S
+   * - VRESET supply rejection
+     - 1 kHz, 0/1 mA, 0/70 C, 4.75/5.25 V
+     - 54.2
+     - 57.4
+     - 58.2
+     - at least 45
+     - dB
+     - S, C
+   * - VRESET phase margin
+     - 0/1 mA, ESR 10/100 mOhm, 0/70 C, 4.75/5.25 V
+     - 53.4
+     - 58.8 (1 mA)
+     - 90.0
+     - at least 45
+     - deg
+     - S, C
+   * - VCC phase margin
+     - same
+     - 63.0
+     - 68.4 (1 mA)
+     - 90.0
+     - at least 45
+     - deg
+     - S, C
+   * - reference loop margin
+     - each loop, 0/70 C, 4.75/5.25 V
+     - 56.0
+     -
+     - 69.2
+     - at least 45
+     - deg
+     - S
+   * - VREF
+     - all corners
+     - 0.635
+     - 0.640
+     - 0.640
+     - reported
+     - V
+     - S
+   * - IB0, IB1
+     - pin at 2.5 V
+     - 27.5
+     - 30.7
+     - 34.6
+     - reported
+     - uA
+     - S
+   * - IB0, IB1 change
+     - pin 0.6 to 4.5 V, 0/70 C, 4.75/5.25 V
+     - 0.048
+     - 0.051
+     - 0.060
+     - at most 2
+     - %
+     - S, C
+   * - quiescent current
+     - tt, no load, IB0 and IB1 excluded
+     -
+     - 96.1
+     -
+     - at most 150
+     - uA
+     - S
+   * - VRESET sigma, mismatch
+     - tt, 0 mA
+     -
+     - 12.8
+     -
+     - reported
+     - mV
+     - M
+   * - VCC sigma, mismatch
+     - tt, 0 mA
+     -
+     - 20.3
+     -
+     - reported
+     - mV
+     - M
+   * - reference core area
+     - drawn
+     -
+     - 6919
+     -
+     - reported
+     - um2
+     - S
+
+The typical noise is the deck's own integral at 0 mA (63.9 uVrms, 73.3 uVrms at 1 mA). Load regulation
+is the change of the dc operating point from 0 to 1 mA. It is set by the pass gate's swing from a few
+uA to 1 mA divided by the error amplifier's gain (about 40 dB), so VCC, with three diodes, moves about
+1.5 times as far as VRESET.
+
+The one-die accuracy (worst corner error plus 3 sigma of mismatch) is 57.7 mV for VRESET and 91.7 mV for
+VCC against 81 mV and 126 mV (run S). Over the 29 crossings, mean - 3 sigma stays at or above 2.6396 V
+and 4.1057 V (run X, sf with high passives, 0 C, 4.75 V, 1 mA).
+
+6. Output short circuit and current limit
+-----------------------------------------
+
+Each error amplifier carries its regulator's current limit. A sense device of 1/800 of the pass device
+drives 487 kOhm, and once its node rises about 1.3 V above the amplifier's output a follower lifts the
+pass gate. The limit is invisible from 0 to 1 mA. The table below gives the short-bench figures (run S,
+every corner, 0 and 70 C, 4.75 and 5.25 V). Its bounds are the design's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 16 20
+
+   * - figure
+     - worst
+     - bound
+     - where
+   * - current out of one pin forced to 0 V
+     - 7.99 mA
+     - at most 10 mA
+     - ff_hot, 70 C, 5.25 V
+   * - current out of both pins forced to 0 V
+     - 15.9 mA
+     - at most 20 mA
+     -
+   * - current at 90% of nominal output
+     - 3.54 mA
+     - at least 3 mA
+     - VCC
+   * - load at which the output has fallen 1%
+     - 2.98 mA
+     - at least 2 mA
+     - VCC, ff_hot, 0 C
+   * - output within 1% 400 us after a 200 us short
+     - recovered
+     - recovered
+     - every condition
+   * - phase margin of the limit loop
+     - 79.7 deg
+     - at least 45 deg
+     - ff_hot, 0 C, 5.25 V
+
+The short-circuit current lies between 5.9 and 8.0 mA over the corners. The limit acts on forward
+current only. When AVDD dips below VCC, current flows back into the supply through the pass device's
+drain junction (section 8).
+
+7. Typical curves
+-----------------
+
+The curves below are from run C at tt, 27 C and 5.0 V, with ESR 10 mOhm, on transistors with the
+reference core extracted. Each plot names its command and date in its footer. ``make plots`` remakes
+them, and benches/plots.py cross-checks each curve against the figure that its deck printed.
+
+The VRESET noise density falls from 5.6 uV/rtHz at 10 Hz to 1.1 uV/rtHz at 1 kHz, where the vr filter
+(about 1.6 kHz) takes over. At 100 kHz the density is 4 nV/rtHz with no load and 80 nV/rtHz at 1 mA,
+because the loop's crossover rises from 4.7 kHz to 639 kHz and the reservoir no longer filters the
+output above 4.7 kHz. The integrals from 10 Hz to 100 kHz are 64.0 uVrms at 0 mA and 73.4 uVrms at
+1 mA.
+
+.. image:: noise_vreset.png
+   :width: 100%
+
+Both regulator loops cross over at 4.7 kHz (VRESET) and 4.1 kHz (VCC) with about 90 deg at no load, where
+the pass device's gm is small. At 1 mA they cross at 639 kHz with 58.8 deg (VRESET) and 419 kHz with
+68.4 deg (VCC). The loop gain at 10 Hz is 48.1 dB and 47.6 dB at 0 mA, and 66.3 dB and 58.0 dB at 1 mA.
+
+.. image:: loop_gain.png
+   :width: 100%
+
+When both loads step from 0 to 1 mA with 1 us edges, VRESET dips by 7.73 mV and settles 7.38 mV lower,
+and VCC dips by 10.96 mV and settles 10.85 mV lower, so the step is almost all load regulation. When the
+loads are removed, the outputs return to within 10% of the change in 23 us (VRESET) and 28 us (VCC)
+without overshoot. The tran bench gives a dip of 7.67 mV for VRESET at tt (run T).
+
+.. image:: load_step.png
+   :width: 100%
+
+VRESET supply rejection is 57.4 dB at 1 kHz with no load and 56.8 dB at 1 mA. Its least value up to
+100 kHz is 54.9 dB (2.5 kHz) with no load and 50.5 dB (100 kHz) at 1 mA. At 1 mA it falls to 37 dB at
+1 MHz, above the loop's crossover.
+
+.. image:: psrr_vreset.png
+   :width: 100%
+
+IB0 and IB1 are 30.71 uA with the pin at 2.5 V and change by 0.051% from 0.6 to 4.5 V. The sink falls
+0.5% below its value at 2.5 V only below about 0.35 V on the pin.
+
+.. image:: ib_pin.png
+   :width: 100%
+
+8. Start-up and supply transients
+---------------------------------
+
+With no bias the error amplifiers hold both pass gates at AVDD, so neither regulated output rises ahead
+of its reference. The reference generator has its own start-up, which releases once the loops run.
+After a 1 us and after a 1 ms supply ramp, all five outputs are in their windows 1 ms after the ramp
+ends and 100 us after each edge of the 0 to 1 mA load step, at every corner, at 0 and 70 C and at 4.75 and 5.25 V (run S,
+rows function and startup). The vr filters set how quickly VRESET and VCC settle, because the reference
+charges 50 pF through 2 MOhm.
+
+The supply bench (run P) shows three effects during supply transients that no row judges. The table
+below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - event
+     - behaviour
+   * - 1 us supply ramp
+     - VREF rises to 2.58-3.75 V and is back within 10% of nominal after 18-33 us, because the start-up
+       pulls pb hard before the loops take over. VREF feeds gates only.
+   * - 1 us supply ramp
+     - IB0 draws up to 111-222 uA for the same reason.
+   * - 50 us dip of AVDD to 3 V
+     - VCC follows AVDD down to 3.005 V and 33-40 mA flow back into the supply through the pass device's
+       drain junction. VRESET stays within 2.4 mV, and both outputs are back within 0.2 mV 1 ms after
+       the dip.
+
+9. Mismatch and the reference paper
+-----------------------------------
+
+Run M gives the spread of VRESET and VCC over 300 fixed-seed mismatch samples at tt (27 C, 5.0 V),
+shown below at no load with the specification's windows and the mean +- 3 sigma.
+
+.. image:: mismatch_hist.png
+   :width: 100%
+
+The table below compares these runs with the measured spread of the chips in the reference paper (A
+DC-DC converter (bias circuit) for intra-oral CMOS X-ray image sensors, Section III, Table 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 12 12 12
+
+   * - source
+     - samples
+     - VRESET mean (V)
+     - VRESET sigma (mV)
+     - VCC mean (V)
+     - VCC sigma (mV)
+   * - reference paper, measured chips
+     - 160 (VRESET), 123 (VCC)
+     - 2.698
+     - 11
+     - 4.217
+     - 15
+   * - run M, tt, 0 mA
+     - 300
+     - 2.7148
+     - 12.8
+     - 4.2239
+     - 20.3
+   * - run M, tt, 1 mA
+     - 300
+     - 2.7074
+     - 12.9
+     - 4.2131
+     - 20.4
+   * - run S, tt, rows vreset_sigma and vcc_sigma
+     - 30
+     -
+     - 11.3
+     -
+     - 17.9
+
+The paper's sigma covers every source of spread between its chips, while run M holds mismatch alone at
+one process corner. The process corners are judged separately (section 5). With 300 samples the VRESET
+sigma is 17% above the paper's 11 mV, and the VCC sigma is 35% above its 15 mV. Because both outputs come
+from one IREF, VCC spreads about 1.5 times as far as VRESET (three diodes against two), and run M gives
+1.6. The paper's ratio is 1.4. Mean +- 3 sigma at tt spans 2.6763-2.7533 V for VRESET and
+4.1629-4.2849 V for VCC at no load, inside both windows.
+
+10. Model
+---------
+
+The Verilog-A model is compared with the transistors on VRESET at each corner, and a sweep of the model
+gives VRESET and VCC against temperature. The model bench and the sweep have not been run for this
+datasheet, so the table below holds no figures yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - corner
+     - vreset_err_mv (limit 10 mV)
+     - VRESET over the sweep (V)
+     - VCC over the sweep (V)
+   * - tt
+     - not yet run
+     - not yet run
+     - not yet run
+   * - ss_cold
+     - not yet run
+     - not yet run
+     - not yet run
+   * - ff_hot
+     - not yet run
+     - not yet run
+     - not yet run
+
+The sweep covers 0 to 70 C in 1 C steps, 4.75, 5.0 and 5.25 V, and 0 and 1 mA at each corner. Its plot
+(vout_temp_model.png, from ``make plots``) is placed here once the sweep exists. In that plot each band
+spans supply and load, and each line is 5.0 V with no load.

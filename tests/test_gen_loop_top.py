@@ -1,0 +1,164 @@
+# ==============================================================================
+# test_gen_loop_top.py: top level with its loop wires opened
+# ==============================================================================
+import pytest
+
+from support import CASES, ROOT, logical_lines, parse, run_python
+
+TOP = ROOT / "blocks" / "cravix.spice"
+
+# instance, receiving pin (after the name), net, net of the receiving side
+LOOP_WIRES = [
+    ("xea1", 2, "vfb_reset", "vfb_reset_ea"),
+    ("xea2", 2, "vfb_vcc", "vfb_vcc_ea"),
+    ("xiref", 11, "r1p", "r1p_sense"),
+    ("xiref", 12, "r2p", "r2p_sense"),
+]
+LIMIT_CELLS = [("xea1", "sn_reset", "sn_reset_gate"), ("xea2", "sn_vcc", "sn_vcc_gate")]
+
+
+def generate(source, folder):
+    target = folder / "loop_top.spice"
+    result = run_python("benches/gen_loop_top.py", source, target, cwd=folder)
+    return result, target
+
+
+def body(lines, name):
+    start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+    end = next(i for i, line in enumerate(lines) if line.split()[:2] == [".ends", name])
+    return lines[start:end + 1]
+
+
+@pytest.fixture(scope="module")
+def opened(tmp_path_factory):
+    result, target = generate(TOP, tmp_path_factory.mktemp("loop_top"))
+    assert result.returncode == 0, result.stderr
+    return target.read_text()
+
+
+# ---- Known answers on the top level
+
+def test_loop_copy_breaks_exactly_the_four_loop_wires(opened):
+    original = body(logical_lines(TOP.read_text()), "cravix")
+    copy = body(logical_lines(opened), "cravix_loop")
+    assert len(copy) == len(original)
+
+    header = original[0].split()
+    ports = [net for _, _, net, _ in LOOP_WIRES] + [new for *_, new in LOOP_WIRES]
+    assert copy[0].split() == [".subckt", "cravix_loop"] + header[2:] + ports
+    assert copy[-1] == ".ends cravix_loop"
+
+    changed = [(a.split(), b.split()) for a, b in zip(original[1:-1], copy[1:-1]) if a != b]
+    breaks = []
+    for before, after in changed:
+        assert len(before) == len(after) and before[0] == after[0]
+        breaks += [(before[0], i - 1, x, y) for i, (x, y) in enumerate(zip(before, after)) if x != y]
+    assert sorted(breaks) == sorted(LOOP_WIRES)
+
+
+def test_each_opened_net_keeps_its_driving_side(opened):
+    copy = parse(opened)["cravix_loop"]
+    for instance, pin, net, new in LOOP_WIRES:
+        receivers = [d for d in copy.devices if new in d.nodes]
+        assert [(d.name, d.nodes.index(new)) for d in receivers] == [(instance, pin)]
+        assert any(net in d.nodes for d in copy.devices), net
+
+
+def test_limit_copy_swaps_only_the_amplifiers(opened):
+    original = body(logical_lines(TOP.read_text()), "cravix")
+    copy = body(logical_lines(opened), "cravix_limit")
+    assert len(copy) == len(original)
+    changed = {a.split()[0]: (a.split(), b.split()) for a, b in zip(original[1:-1], copy[1:-1]) if a != b}
+    assert sorted(changed) == ["xea1", "xea2"]
+    for instance, net, gate in LIMIT_CELLS:
+        before, after = changed[instance]
+        assert before[-1] == "ea_fc"
+        assert after == before[:-1] + [net, gate, "ea_fc_open"]
+
+
+def test_output_parses_into_the_two_copies(opened):
+    assert sorted(parse(opened)) == ["cravix_limit", "cravix_loop"]
+
+
+# ---- Missing or garbled input
+
+def failing(source, folder):
+    result, target = generate(source, folder)
+    assert result.returncode != 0, result.stdout
+    assert not target.exists()
+    return result.stderr
+
+
+@pytest.mark.parametrize("instance, pin, net, new", LOOP_WIRES)
+def test_top_without_a_loop_wire_fails(tmp_path, instance, pin, net, new):
+    lines = TOP.read_text().splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == instance:
+            assert words[pin + 1] == net
+            words[pin + 1] = "elsewhere"
+            lines[number] = " ".join(words)
+    source = tmp_path / "top.spice"
+    source.write_text("\n".join(lines) + "\n")
+    assert f"expected {net}" in failing(source, tmp_path)
+
+
+@pytest.mark.parametrize("instance, net", [("xrr", "vfb_reset"), ("xrc", "vfb_vcc")])
+def test_loop_net_with_no_driving_side_fails(tmp_path, instance, net):
+    text = "\n".join(" ".join("vfb_elsewhere" if w == net else w for w in line.split())
+                     if line.split()[:1] == [instance] else line
+                     for line in TOP.read_text().splitlines())
+    source = tmp_path / "top.spice"
+    source.write_text(text + "\n")
+    assert "no loop wire" in failing(source, tmp_path)
+
+
+@pytest.mark.parametrize("instance", ["xea1", "xiref"])
+def test_duplicated_instance_fails(tmp_path, instance):
+    lines = []
+    for line in TOP.read_text().splitlines():
+        lines.append(line)
+        if line.split()[:1] == [instance]:
+            lines.append(line)
+    source = tmp_path / "top.spice"
+    source.write_text("\n".join(lines) + "\n")
+    assert "exactly once" in failing(source, tmp_path)
+
+
+def test_short_instance_line_fails(tmp_path):
+    text = "\n".join(" ".join(line.split()[:12]) if line.split()[:1] == ["xiref"] else line
+                     for line in TOP.read_text().splitlines())
+    source = tmp_path / "top.spice"
+    source.write_text(text + "\n")
+    assert "pin 11 is missing" in failing(source, tmp_path)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_top.spice", "no complete .subckt cravix"),
+    ("no_ends.spice", "no complete .subckt cravix"),
+    ("wrong_amplifier.spice", "xea2 is a ea_ota, expected ea_fc"),
+])
+def test_garbled_top_fails(tmp_path, case, message):
+    assert message in failing(CASES / "loop_top" / case, tmp_path)
+
+
+def test_empty_file_fails(tmp_path):
+    source = tmp_path / "top.spice"
+    source.write_text("")
+    assert "no complete .subckt cravix" in failing(source, tmp_path)
+
+
+@pytest.mark.parametrize("kind", ["missing", "folder", "binary"])
+def test_unreadable_top_fails(tmp_path, kind):
+    source = tmp_path / "top.spice"
+    if kind == "folder":
+        source.mkdir()
+    elif kind == "binary":
+        source.write_bytes(b"\xff\xfe\x00\x81garbage")
+    failing(source, tmp_path)
+
+
+def test_wrong_argument_count_fails(tmp_path):
+    result = run_python("benches/gen_loop_top.py", TOP, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
