@@ -238,7 +238,7 @@ each caught by a row or check that passes without it. The table below lists them
      - R0 typed out with 52 unit segments instead of 53
      - row model_vreset_centre (the model's own VRESET)
 
-R0 one segment short lowers VRESET by about 51 mV. The locked vreset row (within 3%) does not see it,
+The diode's body on avdd lifts VRESET to 3.12-3.23 V at every corner and condition of the vreset row (``signoff run signoff/cravix.toml --only faults``, 2026-12-24). R0 one segment short lowers VRESET by about 51 mV. The locked vreset row (within 3%) does not see it,
 because the worst corner is 11 mV low, but the model follows the block runs and its VRESET falls to
 2.6576 V at ss_cold and 2.6506 V at ff_hot, under the 2.66 V of model_vreset_centre (run on a patched copy,
 ``signoff sim signoff/cravix.toml model --corner tt,ss_cold,ff_hot``, 2026-12-24). That row holds the
