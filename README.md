@@ -74,7 +74,7 @@ The rows of the specification are listed first.
 | iref_pm: each reference loop, 0/70 C, 4.75/5.25 V | 45 deg | 56.0 deg (ff_hot, 0 C, 4.75 V, loop A) | 56.0-69.2 | met |
 | iq: no load, from a transient, tt | 150 uA | 96.1 uA | | met |
 | vreset_drift (stretch) | 50 ppm/C | 91.9 ppm/C (ss_cold) | 82.1-91.9 | missed (stretch) |
-| model_vreset: model against transistors | 10 mV | - | | not built (pending) |
+| model_vreset: Verilog-A model against transistors, 0/27/70 C, 4.75/5.25 V, 0/1 mA | 10 mV | 0.23 mV (ss_cold) | 0.18-0.23 mV | met |
 | core_area (reported) | - | 6919 um2 | | reported |
 
 The rows and goals of the project's own configuration follow. The short-circuit bounds are the
