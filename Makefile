@@ -1,14 +1,6 @@
 # ==================================================================================================
 # Makefile: Cravix runs, drawn core and sign-off
 # ==================================================================================================
-#   make tran  [CORNER=tt|ss_cold|ff_hot] [TEMP=0..70] [VDD=4.75..5.25]   start-up and 0-1 mA load step
-#   make noise [CORNER=...] [TEMP=...] [VDD=...]                            VRESET noise, 10 Hz-100 kHz
-#   make layout                                                             draws ref_core into build/mag
-#   make lvs   [CORNER=...] [TEMP=...] [VDD=...]                            match, then dc and noise, core extracted
-#   make core-png                                                           doc/ref_core.png
-#   make crossings                                                          short benches at the crossings (outside CI)
-#   make check                                                              the test command: sign-off of every configuration
-# TEMP and VDD default to the corner's own (tt: 27 C, 5.0 V).
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/cravix.toml
@@ -22,7 +14,8 @@ export PDK_ROOT ?= /opt/pdk
 .PHONY: tran noise check args netlists
 .DELETE_ON_ERROR:
 
-# The conditions a bench may be run at: the specification's corners, 0 to 70 C, 4.75 to 5.25 V.
+# Run conditions
+# Empty TEMP and VDD leave the corner's own (tt: 27 C, 5.0 V).
 args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: CORNER='$(CORNER)' is not a corner of $(CONFIG); allowed: $(CORNERS)" >&2; exit 2;; esac

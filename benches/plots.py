@@ -300,22 +300,39 @@ def finish(plt, fig, path, title, source):
     print(f"wrote {path} ({size // 1024} kB)")
 
 
-def plot_noise(out, doc, stamp):
-    shown, netlist, spec = signoff_sim("curve_noise", out, ["--at", "iload=0,0.001"])
-    plt, fig, (axis,) = figure()
-    figures = {}
-    for load, folder in sorted(runs_by_load(spec, "curve_noise").items()):
-        data = read_wrdata(folder / "curve_noise.dat", ["frequency", "onoise_spectrum"])
-        total = band_rms(data["frequency"], data["onoise_spectrum"], 10, 100e3) * 1e6
-        printed = read_figures(folder / "run.log", ["vreset_uvrms"])["vreset_uvrms"]
-        if abs(total - printed) > 0.02 * printed:
-            raise DataError(f"noise at {load:g} mA: {total:.2f} uVrms from the density, {printed:.2f} printed")
-        figures[f"{load:g} mA"] = total
-        axis.loglog(data["frequency"], data["onoise_spectrum"] * 1e9, label=f"{load:g} mA: {total:.1f} uVrms, 10 Hz-100 kHz")
+def frequency_axis(axis, label):
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("VRESET noise (nV/rtHz)")
+    axis.set_ylabel(label)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
+
+
+def check_printed(folder, name, found, tolerance, what, relative=False):
+    """Fails when FOUND from the curve is further than TOLERANCE (a fraction if RELATIVE) from the
+    figure NAME that the run's deck printed into run.log."""
+    printed = read_figures(folder / "run.log", [name])[name]
+    if abs(found - printed) > tolerance * (abs(printed) if relative else 1.0):
+        raise DataError(f"{what}: {found:.3f} from the curve, {printed:.3f} printed")
+
+
+def curves_by_load(bench, out, columns):
+    """BENCH at 0 and 1 mA: (command, netlist, [(load in mA, run folder, columns of BENCH.dat)])."""
+    shown, netlist, spec = signoff_sim(bench, out, ["--at", "iload=0,0.001"])
+    curves = [(load, folder, read_wrdata(folder / f"{bench}.dat", columns))
+              for load, folder in sorted(runs_by_load(spec, bench).items())]
+    return shown, netlist, curves
+
+
+def plot_noise(out, doc, stamp):
+    shown, netlist, curves = curves_by_load("curve_noise", out, ["frequency", "onoise_spectrum"])
+    plt, fig, (axis,) = figure()
+    figures = {}
+    for load, folder, data in curves:
+        total = band_rms(data["frequency"], data["onoise_spectrum"], 10, 100e3) * 1e6
+        check_printed(folder, "vreset_uvrms", total, 0.02, f"noise at {load:g} mA (uVrms)", relative=True)
+        figures[f"{load:g} mA"] = total
+        axis.loglog(data["frequency"], data["onoise_spectrum"] * 1e9, label=f"{load:g} mA: {total:.1f} uVrms, 10 Hz-100 kHz")
+    frequency_axis(axis, "VRESET noise (nV/rtHz)")
     finish(plt, fig, doc / "noise_vreset.png", "VRESET output noise density, tt, 27 C, 5.0 V",
            f"{shown}, {stamp}\n{netlist}")
     return {f"noise {key}": f"{value:.1f} uVrms" for key, value in figures.items()}
@@ -385,22 +402,16 @@ def plot_step(out, doc, stamp):
 
 
 def plot_psrr(out, doc, stamp):
-    shown, netlist, spec = signoff_sim("curve_psrr", out, ["--at", "iload=0,0.001"])
+    shown, netlist, curves = curves_by_load("curve_psrr", out, ["frequency", "vreset_psrr_db"])
     plt, fig, (axis,) = figure()
     at_1k = {}
-    for load, folder in sorted(runs_by_load(spec, "curve_psrr").items()):
-        data = read_wrdata(folder / "curve_psrr.dat", ["frequency", "vreset_psrr_db"])
+    for load, folder, data in curves:
         value = log_interp(data["frequency"], data["vreset_psrr_db"], 1e3)
-        printed = read_figures(folder / "run.log", ["vreset_db"])["vreset_db"]
-        if abs(value - printed) > 0.1:
-            raise DataError(f"rejection at 1 kHz, {load:g} mA: {value:.2f} dB from the curve, {printed:.2f} printed")
+        check_printed(folder, "vreset_db", value, 0.1, f"rejection at 1 kHz, {load:g} mA (dB)")
         at_1k[f"{load:g} mA"] = value
         axis.semilogx(data["frequency"], data["vreset_psrr_db"], label=f"{load:g} mA: {value:.1f} dB at 1 kHz")
     axis.axhline(45, color="0.5", linewidth=0.8, linestyle=":")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("VRESET supply rejection (dB)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
+    frequency_axis(axis, "VRESET supply rejection (dB)")
     finish(plt, fig, doc / "psrr_vreset.png", "VRESET supply rejection, tt, 27 C, 5.0 V (AVDD behind 1 Ohm)",
            f"{shown}, {stamp}\n{netlist}")
     least = worst(at_1k)
@@ -512,7 +523,7 @@ def plot_model_sweep(sweep, doc, stamp):
     axes[0].legend(fontsize=8, ncol=len(corners), title="band: 4.75-5.25 V, 0-1 mA; line: 5.0 V, 0 mA", title_fontsize=8)
     axes[-1].set_xlabel("temperature (C)")
     finish(plt, fig, doc / "vout_temp_model.png", "VRESET and VCC against temperature (model)",
-           f"{sweep}, plotted {stamp}\n" + textwrap.fill(f"model: {model}", 170))
+           f"{sweep}, plotted {stamp}\n" + textwrap.fill(f"model: {model}", 140))
     return {f"model {key}": f"{least:.4f}-{most:.4f} V" for key, (least, most) in found.items()}
 
 

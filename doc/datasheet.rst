@@ -502,31 +502,95 @@ from one IREF, VCC spreads about 1.5 times as far as VRESET (three diodes agains
 10. Model
 ---------
 
-The Verilog-A model is compared with the transistors on VRESET at each corner, and a sweep of the model
-gives VRESET and VCC against temperature. The model bench and the sweep have not been run for this
-datasheet, so the table below holds no figures yet.
+model/cravix.va is a DC model of the whole IP in Verilog-A (OpenVAF). It carries IREF as the VEB term
+over R1 plus the PTAT term over R2, the resistor unit's temperature law, each regulator's reference with
+its error amplifier's offset and finite loop gain, the diode-stack ratio, the output resistance under
+load, VREF and the IB sinks. model/fit.py takes every parameter from block runs at the run's corner
+(Cravix design notes, section 1.8). Two runs give the figures of this section. Both were made on
+2026-12-24 with the reference core extracted and every other block as the schematic, and neither
+enters sections 5 to 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - run
+     - command
+     - content
+   * - D
+     - ``signoff sim signoff/cravix.toml model --corner tt``, then ``ss_cold`` and ``ff_hot``
+     - the fit, then the model and the transistors at 0, 27 and 70 C, 4.75 and 5.25 V, 0 and 1 mA
+   * - W
+     - ``make sweep`` (``signoff sim signoff/cravix.toml model_sweep --corner tt,ss_cold,ff_hot``)
+     - the fit at each corner, then the model alone over 0 to 70 C in 1 C steps, at 4.75, 5.0 and
+       5.25 V, and at 0 and 1 mA
+
+The table below compares the model with the transistors (run D). vreset_err_mv is the largest VRESET
+difference over the twelve conditions, judged by the row model_vreset against 10 mV. The model's own
+outputs are given at the corner's temperature and supply with no load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 13 13 13 13
+
+   * - corner
+     - vreset_err_mv (limit 10)
+     - vcc_err_mv
+     - VRESET (V)
+     - VCC (V)
+     - VREF (V)
+     - IB0 (uA)
+   * - tt (27 C, 5.0 V)
+     - 0.20
+     - 0.41
+     - 2.7162
+     - 4.2262
+     - 0.6397
+     - 30.71
+   * - ss_cold (0 C, 4.75 V)
+     - 0.23
+     - 0.44
+     - 2.7086
+     - 4.2146
+     - 0.6389
+     - 27.51
+   * - ff_hot (70 C, 5.25 V)
+     - 0.18
+     - 0.37
+     - 2.7012
+     - 4.2023
+     - 0.6347
+     - 34.63
+
+Rounded to 0.1 uA, the model's IB0 equals the IB0 and IB1 figures of section 5 (27.5, 30.7 and
+34.6 uA). The next table gives the extremes of the model sweep (run W) at each corner, over
+0 to 70 C, 4.75 to 5.25 V and 0 to 1 mA.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 28 28 28
 
    * - corner
-     - vreset_err_mv (limit 10 mV)
-     - VRESET over the sweep (V)
-     - VCC over the sweep (V)
+     - VRESET (V), window 2.619-2.781
+     - VCC (V), window 4.074-4.326
+     - VREF (V)
    * - tt
-     - not yet run
-     - not yet run
-     - not yet run
+     - 2.6948-2.7180
+     - 4.1938-4.2290
+     - 0.6368-0.6399
    * - ss_cold
-     - not yet run
-     - not yet run
-     - not yet run
+     - 2.7015-2.7260
+     - 4.2044-4.2416
+     - 0.6389-0.6423
    * - ff_hot
-     - not yet run
-     - not yet run
-     - not yet run
+     - 2.6889-2.7111
+     - 4.1843-4.2180
+     - 0.6346-0.6378
 
-The sweep covers 0 to 70 C in 1 C steps, 4.75, 5.0 and 5.25 V, and 0 and 1 mA at each corner. Its plot
-(vout_temp_model.png, from ``make plots``) is placed here once the sweep exists. In that plot each band
-spans supply and load, and each line is 5.0 V with no load.
+Every corner lies inside both windows over the whole sweep. The plot below is run W. Each band spans
+supply and load, and each line is 5.0 V with no load. Both outputs bow over temperature, with the
+highest point near 40 C. The transistors bow in the same way, which sets the drift figure of section
+5; the Cravix design notes (section 3) give its cause.
+
+.. image:: vout_temp_model.png
+   :width: 100%

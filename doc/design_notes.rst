@@ -371,8 +371,9 @@ and by 300-sample mismatch runs at tt:
 3. Only the NMOS devices became 2 x 2 stacks (the amplifiers' loads n3/n4, the difference diodes nx and
    the output mirrors n5/n6, whose mismatch reaches IREF directly), and Q_b's bias went from 2.1 to
    1.95 x I_A to centre VRESET between the crossings' extremes. Sigma is 13.5 mV (VCC 20.3 mV, 300
-   samples at tt), loop A keeps 56.0 deg, and signoff/crossings.toml ends SIGNOFF PASS with budgets of
-   61.4 mV and 96.9 mV against 81 mV and 126 mV.
+   samples at tt; the datasheet's later run of the present circuit gives 12.8 mV and 20.3 mV), loop A
+   keeps 56.0 deg, and signoff/crossings.toml ends SIGNOFF PASS with budgets of 61.4 mV and 96.9 mV
+   against 81 mV and 126 mV.
 
 The lower PTAT share also lowered the noise (76.8 uVrms worst, so the 100 uVrms stretch row is met) and
 left the drift at 82-92 ppm/C, now set by curvature rather than slope.
@@ -423,6 +424,18 @@ The first fit took the PNPs' emission coefficient as linear in temperature. It l
 and IREF up to 230 ppm off, VRESET 0.7 mV off at 0 and 70 C, and model_vreset at 0.83 mV (tt). The
 measured coefficient is curved (1.0512 at 0 C, 1.0529 at 45 C, 1.0524 at 70 C), so a quadratic law
 (n_e_tc1, n_e_tc2) was fitted, which gave 0.20, 0.23 and 0.18 mV at tt, ss_cold and ff_hot.
+
+2.21 Scripts that passed on bad input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pytest cases for the scripts found two that exited 0 on bad input. plot_core.py wrote a blank
+picture when a ``-rd`` variable was missing or the GDS held no cell, and KLayout's ``write_png`` left no
+file on an unwritable path without an error. The script now fails on a missing variable, an empty
+layout or a top cell with no shape on the layers shown, and it writes the PNG beside the target and
+moves it into place only once the file reads back as a PNG. gen_loop_top.py counted the loop wires it
+had opened, so one wire found twice could stand in for one never found, and a short instance line
+raised an IndexError. It now requires each wire exactly once, reports a missing pin by name, and fails
+when an opened net reaches no other device in the copy.
 
 3. Seen and not acted on
 ------------------------

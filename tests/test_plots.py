@@ -58,6 +58,31 @@ def test_figures_garbled_fail(name):
         plots.read_figures(CASES / "run_garbled.log", [name])
 
 
+def test_curve_agrees_with_printed_figure(tmp_path):
+    (tmp_path / "run.log").write_text("vreset_db = 57.40\n")
+    plots.check_printed(tmp_path, "vreset_db", 57.45, 0.1, "rejection")
+    plots.check_printed(tmp_path, "vreset_db", 57.35, 0.1, "rejection")
+    with pytest.raises(DataError, match="57.600 from the curve, 57.400 printed"):
+        plots.check_printed(tmp_path, "vreset_db", 57.6, 0.1, "rejection")
+    with pytest.raises(DataError):
+        plots.check_printed(tmp_path, "vreset_db", -57.4, 0.1, "rejection")
+
+
+def test_relative_agreement_scales_with_the_printed_figure(tmp_path):
+    (tmp_path / "run.log").write_text("vreset_uvrms = 64.0\n")
+    plots.check_printed(tmp_path, "vreset_uvrms", 65.2, 0.02, "noise", relative=True)
+    with pytest.raises(DataError):
+        plots.check_printed(tmp_path, "vreset_uvrms", 65.4, 0.02, "noise", relative=True)
+    with pytest.raises(DataError):
+        plots.check_printed(tmp_path, "vreset_uvrms", 32.0, 0.02, "noise", relative=True)
+
+
+def test_printed_figure_missing_fails(tmp_path):
+    (tmp_path / "run.log").write_text("vcc_db = 57.4\n")
+    with pytest.raises(DataError):
+        plots.check_printed(tmp_path, "vreset_db", 57.4, 0.1, "rejection")
+
+
 # ---- Noise
 
 def test_flat_noise_rms():

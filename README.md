@@ -38,11 +38,13 @@ The design's files are listed below.
 | folder | content |
 |---|---|
 | blocks/ | one hand-designed SPICE subcircuit a block (ref_core, iref_gen, ea_fc, reg_vreset, reg_vcc, bias_mirror) and the top level cravix.spice; ea_fc, reg_vreset, reg_vcc and ref_core are typed out by the scripts blocks/gen_*.py beside them |
-| benches/ | plain ngspice decks, one a sign-off bench, three block benches (blk_*.sp), the core bench and the supply bench; loop_top.spice and ea_fc_open.spice are typed out by gen_loop_top.py and gen_ea_fc.py |
+| benches/ | plain ngspice decks, one a sign-off bench, three block benches (blk_*.sp), the core bench, the supply bench and the datasheet's curve decks (curve_*.sp); loop_top.spice and ea_fc_open.spice are typed out by gen_loop_top.py and gen_ea_fc.py; plots.py draws the datasheet's curves |
 | layout/ | ref_core.tcl, the Magic script that draws the reference core, and plot_core.py, its picture |
+| model/ | cravix.va, the Verilog-A model of the whole IP (OpenVAF), and fit.py, which fits it from block runs, compares it with the transistors and sweeps it |
 | signoff/ | cravix.toml (the whole circuit), ref_core.toml (the drawn core), crossings.toml (the one-die budget at the crossings), sweep/crossings_sweep.toml (make crossings), the locked limits (an unchanged copy) and pending |
-| tests/faults/ | the planted layout fault |
-| doc/ | design notes, design review record, crossings record, the picture of the drawn core |
+| tests/ | pytest cases for every Python script, with their own inputs in tests/cases |
+| tests/faults/ | the planted faults, each a patch that sign-off applies to a copy: one on the drawn core, two on the circuit |
+| doc/ | the datasheet with its curves (PNG), the design notes, the design review record, the crossings record and the picture of the drawn core |
 
 ## 2. Results
 
@@ -89,14 +91,19 @@ design's.
 | vreset_recovery, vcc_recovery: within 1% 400 us after a 200 us short | 1 | 1 | met |
 | vreset_limit_pm, vcc_limit_pm: current-limit loop margin | 45 deg | 79.7 deg (ff_hot, 0 C, 5.25 V) | met |
 | vreset_mismatch_corners, vcc_mismatch_corners: ss_cold and ff_hot | 2.619-2.781 V, 4.074-4.326 V | 2.6600-2.7446 V, 4.1373-4.2701 V (ss_cold, 0 mA) | met |
+| model_vreset_centre: the model's own VRESET at each corner's temperature and supply, no load | 2.66-2.74 V | 2.7012 V (ff_hot) | met |
 | goal vreset_budget_v: worst corner error + 3 sigma | 0.081 V | 0.0577 V | met |
 | goal vcc_budget_v | 0.126 V | 0.0917 V | met |
 | crossings.toml: mean +- 3 sigma at 17 crossings, 0/1 mA | 2.619-2.781 V, 4.074-4.326 V | 2.6396 V, 4.1057 V (sf, high passives, 0 C, 4.75 V, 1 mA) | met |
 | crossings.toml goals: worst crossing error + 3 x largest sigma | 0.081 V, 0.126 V | 0.0615 V, 0.0970 V | met |
 | ref_core.toml: drc, lvs, pex; r_ratio (R1/R2 = 18.5 within 1%) | | 18.500 at every corner | met |
 | ref_core.toml fault: one R1 segment strapped | caught | caught by lvs | met |
+| cravix.toml fault vreset_diode_body: the upper VRESET diode's body on AVDD | caught | caught by vreset (VRESET 3.12-3.23 V) | met |
+| cravix.toml fault vreset_r0_short: R0 one unit short (52 units) | caught | caught by model_vreset_centre (model VRESET 2.6506 V at ff_hot, window 2.66-2.74 V) | met |
 
-Every run, the crossings and the changes behind these figures are recorded in doc/: the design notes
+The figures of the two circuit faults are from `signoff run signoff/cravix.toml --only faults -j 2` on
+2026-12-24, because `make check` reports only whether each fault was caught. Every run, the crossings and
+the changes behind these figures are recorded in doc/: the datasheet (Cravix datasheet), the design notes
 (Cravix design notes), the review record (Cravix design review record) and the crossings record
 (Cravix crossings record, every crossing with its figures). The last `make check` ended `SIGNOFF OPEN` for cravix.toml,
 because every failing item is on the pending list (signoff/pending), and `SIGNOFF PASS` for the other two.
@@ -113,7 +120,7 @@ pending list, `SIGNOFF FAIL` that something failed that is not), ngspice 45 with
 The two set-up commands:
 
     make tran      # the main job: start-up from a supply ramp and the 0-1 mA load step, typical corner
-    make check     # the test command: builds the netlists and the drawn core and runs signoff on every configuration
+    make check     # the test command: pytest, then the netlists, the drawn core and signoff on every configuration
 
 The make targets are listed below. `tran`, `noise` and `lvs` take `CORNER=tt|ss_cold|ff_hot`,
 `TEMP=0..70` and `VDD=4.75..5.25` (default: the corner's own temperature and supply); anything else stops
@@ -127,8 +134,13 @@ with an error that names what is allowed.
 | make lvs | the match of the drawn core (signoff extract), then the dc and noise benches with the core extracted |
 | make core-png | doc/ref_core.png from the extracted GDS |
 | make crossings | the short benches at 29 crossings of process, passives, supply and temperature (outside CI, about 10 min on 8 cores) |
-| make check | signoff run on every configuration in signoff/ |
+| make model | the model bench at CORNER: the fit from block runs, then the model against the transistors; prints vreset_err_mv and vcc_err_mv with the model's outputs, then the fitted parameters with their units |
+| make sweep | the fit at every corner, then the model over 0-70 C in 1 C steps, 4.75/5.0/5.25 V and 0/1 mA into build/sweep/model_sweep.csv; prints each corner's VRESET and VCC range against its window (outside CI, about 1 min) |
+| make plots | the datasheet's PNGs in doc/ from the curve benches at tt, PLOT_SAMPLES (300) mismatch samples and the model sweep; prints the figure each plot shows, each checked against the figure its deck printed (installs matplotlib if missing; about 7 min) |
+| make test | pytest of every Python script; prints the count of cases passed |
+| make check | make test, then signoff run on every configuration in signoff/ |
 
 While designing, one bench at one corner: `signoff sim signoff/cravix.toml BENCH --corner tt`.
 
-CI (`.ci/run`) installs what it uses, prints `signoff/pending`, and runs `make check`.
+CI (`.ci/run`) installs what it uses (pytest and numpy among them), prints `signoff/pending`, and runs
+`make check`.
