@@ -105,9 +105,10 @@ The figures of the two circuit faults are from `signoff run signoff/cravix.toml 
 2026-12-24, because `make check` reports only whether each fault was caught. Every run, the crossings and
 the changes behind these figures are recorded in doc/: the datasheet (Cravix datasheet), the design notes
 (Cravix design notes), the review record (Cravix design review record) and the crossings record
-(Cravix crossings record, every crossing with its figures). The last `make check` ended `SIGNOFF OPEN` for cravix.toml,
-because every failing item is on the pending list (signoff/pending), and `SIGNOFF PASS` for the other two.
-A whole `.ci/run` on a clean clone took 9 min 5 s on 8 cores.
+(Cravix crossings record, every crossing with its figures). The last `make check` ended `SIGNOFF PASS` for all three
+configurations. The pending list (signoff/pending) still holds the missed drift stretch row, which gates
+nothing, and the parts of the specification not built yet. A whole `.ci/run` on a clean clone took
+9 min 11 s on 8 cores, with 141 pytest cases passed.
 
 ## 3. Set-up and use
 
