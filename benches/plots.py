@@ -424,15 +424,14 @@ def plot_ib(out, doc, stamp):
     shown, netlist, spec = signoff_sim("curve_ib", out, [])
     folder = single_run(spec, "curve_ib")
     data = read_wrdata(folder / "curve_ib.dat", ["v-sweep", "pin0_v", "ib0_ua", "pin1_v", "ib1_ua"])
-    printed = read_figures(folder / "run.log", ["ib0_mid_ua"])["ib0_mid_ua"]
     plt, fig, (axis,) = figure()
     found = {}
     for sink in ("0", "1"):
         pin, current = data[f"pin{sink}_v"], data[f"ib{sink}_ua"]
         change = window_change(pin, current, *PIN_WINDOW)
         middle = float(np.interp(2.5, pin, current))
-        if sink == "0" and abs(middle - printed) > 0.01:
-            raise DataError(f"IB0 at 2.5 V: {middle:.3f} uA from the curve, {printed:.3f} uA printed")
+        if sink == "0":
+            check_printed(folder, "ib0_mid_ua", middle, 0.01, "IB0 at 2.5 V (uA)")
         found[f"IB{sink}"] = (middle, change)
         axis.plot(pin, current, "-" if sink == "0" else "--",
                   label=f"IB{sink}: {middle:.2f} uA at 2.5 V, {change:.3f} % over 0.6-4.5 V")

@@ -133,8 +133,9 @@ The load term is not a plain output resistance because the pass device's gate sw
 non-linear in current: at tt, 0 C, it is 0.287 V from 0 to 0.5 mA and 0.062 V from 0.5 to 1 mA.
 
 The fit uses four block runs. A unit segment is run at nine temperatures. ref_core, iref_gen and
-bias_mirror run with each copy into its real load (R0, R_VCC, the ea_fc bias diode, 10 pF on VREF and
-the 1 kOhm column lines) at nine temperatures and three supplies, with 0 V meters in R1's foot and in
+bias_mirror run with each copy into the block it feeds (reg_vreset and reg_vcc with their pass devices
+off, each ea_fc with both inputs at 1.35 V, 10 pF on VREF and the 1 kOhm column lines) at nine
+temperatures and three supplies, with 0 V meters in R1's foot and in
 Q_b's and R2's feeds. Each regulator with its own ea_fc is fed with the copy currents that the reference
 run measured at the same temperature and supply, at 0, 0.5 and 1 mA. The model and the top level on
 transistors are then run at 0, 27 and 70 C, 4.75 and 5.25 V, 0 and 1 mA. The command bench receives the

@@ -41,7 +41,6 @@ VRESET_WINDOW = (2.619, 2.781)
 VCC_WINDOW = (4.074, 4.326)
 
 SEGMENT = "sky130_fd_pr__res_high_po w=1.41 l=20.5"
-EA_DIODE = ("sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1")
 
 
 class FitError(Exception):
@@ -138,16 +137,6 @@ def header_lines(env):
     return [f".include {env['header']}", f".include {env['netlist']}"]
 
 
-def segment_string(prefix, top, bottom, count):
-    """A series string of unit segments, each its own instance, body on vee."""
-    lines = []
-    for index in range(count):
-        a = top if index == 0 else f"{prefix}_{index}"
-        b = bottom if index == count - 1 else f"{prefix}_{index + 1}"
-        lines.append(f"x{prefix}{index + 1} {a} {b} 0 {SEGMENT}")
-    return lines
-
-
 def unit_deck(env):
     """One unit segment at 25 mV (5 uA), its body on vee."""
     conditions = [(temp, []) for temp in FIT_TEMPS]
@@ -192,15 +181,16 @@ def ref_deck(env):
              "xiref avdd 0 e_a e_bg e_c r1p 0 r2g e_c pb pbc r1p r2p iref_gen",
              "xbm avdd 0 pb pbc ir_reset ir_vcc ib_ea1 ib_ea2 vref ib0 ib1 bias_mirror",
              "cw_pb pb 0 0.15p", "cw_pbc pbc 0 0.15p",
-             "* R0 and R_VCC, as in the regulators",
-             "vm_r0 ir_reset r0top dc 0", *segment_string("r0", "r0top", "0", N_R0),
-             "vm_rvcc ir_vcc rvtop dc 0", *segment_string("rv", "rvtop", "0", N_RVCC),
-             "* error-amplifier bias inputs: the ibias diode of ea_fc",
-             "vm_ea1 ea1 ib_ea1 dc 0", "vm_ea2 ea2 ib_ea2 dc 0"]
-    for amp in ("ea1", "ea2"):
-        for unit in range(5):
-            lines.append(f"x{amp}d{unit + 1} {amp} {amp} avdd avdd {EA_DIODE}")
-    lines += ["* VREF gate load and the column lines",
+             "* copies into the blocks they feed: the regulators with their pass devices off",
+             "vm_r0 ir_reset r0top dc 0", "xrr avdd 0 r0top vr_r vfb_r avdd out_r reg_vreset",
+             "rout_r out_r 0 1meg",
+             "vm_rvcc ir_vcc rvtop dc 0", "xrc avdd 0 rvtop vr_c vfb_c avdd out_c reg_vcc",
+             "rout_c out_c 0 1meg",
+             "* and the error amplifiers, inputs at vr, outputs to a 1 MOhm load",
+             "vm_ea1 ea1 ib_ea1 dc 0", "vm_ea2 ea2 ib_ea2 dc 0", "vin_ea in_ea 0 dc 1.35",
+             "xea1 avdd 0 in_ea in_ea out_ea1 ea1 ea_fc", "rout_ea1 out_ea1 0 1meg",
+             "xea2 avdd 0 in_ea in_ea out_ea2 ea2 ea_fc", "rout_ea2 out_ea2 0 1meg",
+             "* VREF gate load and the column lines",
               "cvref vref 0 10p",
               "vcol col 0 dc 2.5",
               "rcol0 col c0 1k", "vm_ib0 c0 ib0 dc 0",
