@@ -108,7 +108,7 @@ the changes behind these figures are recorded in doc/: the datasheet (Cravix dat
 (Cravix crossings record, every crossing with its figures). The last `make check` ended `SIGNOFF PASS` for all three
 configurations. The pending list (signoff/pending) still holds the missed drift stretch row, which gates
 nothing, and the parts of the specification not built yet. A whole `.ci/run` on a clean clone took
-9 min 11 s on 8 cores, with 141 pytest cases passed.
+9 min 29 s on 8 cores, with 141 pytest cases passed.
 
 ## 3. Set-up and use
 
