@@ -11,6 +11,11 @@ VDD     ?=
 BUILD   := build
 export PDK_ROOT ?= /opt/pdk
 
+# Python packages in a virtual environment of the project's own, first on PATH for every recipe (the
+# model's command benches too), so that a system python3 that refuses pip serves as well as pyenv's.
+VENV := $(BUILD)/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: tran noise check args netlists
 .DELETE_ON_ERROR:
 
@@ -106,7 +111,7 @@ MODEL_JOBS  ?= 2
 CORNER_LIST := $(shell echo $(CORNERS) | tr ' ' ',')
 
 .PHONY: model sweep
-model: args layout
+model: args venv layout
 	rm -rf $(MODEL_OUT)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) -j $(MODEL_JOBS) --out $(MODEL_OUT)
 	@test -s $(MODEL_OUT)/spec/model/$(CORNER)/params.txt \
@@ -114,7 +119,7 @@ model: args layout
 	cat $(MODEL_OUT)/spec/model/$(CORNER)/params.txt
 
 # The run folders are removed first, so a corner that fails leaves no old rows behind.
-sweep: layout
+sweep: venv layout
 	rm -rf $(SWEEP_OUT)/runs
 	@status=0; \
 	  $(SIGNOFF) sim $(CONFIG) model_sweep --corner $(CORNER_LIST) -j $(MODEL_JOBS) --out $(SWEEP_OUT)/runs \
@@ -130,13 +135,21 @@ sweep: layout
 PLOT_SAMPLES ?= 300
 
 .PHONY: plots
-plots: layout
-	@python3 -c 'import matplotlib' 2> /dev/null || python3 -m pip install --no-cache-dir matplotlib
+plots: venv layout
 	python3 benches/plots.py --samples $(PLOT_SAMPLES) --build $(BUILD)/plots --doc doc
 
-# ---- Python tests ----
+# ---- Python packages and tests ----
+# venv  build/venv with the pinned packages of requirements.txt
 # test  pytest of every Python script (tests/); no test collected (exit 5) fails like any other code.
 # -B and no cacheprovider keep pytest from writing caches into the tree.
-.PHONY: test
-test:
+.PHONY: venv test
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: venv
 	python3 -B -m pytest -q -p no:cacheprovider tests
