@@ -26,7 +26,7 @@ xs5 pb  pbc sc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.5
 xs6 pbc pbc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1
 
 * ---- device under test ----
-xbm avdd_b 0 pb pbc ir_reset ir_vcc ib_ea1 ib_ea2 vref ib0 ib1 bias_mirror
+xbm avdd_b 0 pb pbc ir_reset ir_vcc ir_vdd ir_vccc ib_ea1 ib_ea2 ib_ea3 ib_ea4 vref ib0 ib1 bias_mirror
 
 * ---- loads ----
 .subckt useg a b
@@ -69,9 +69,16 @@ xr0k r0m10 0 useg
 vmv ir_vcc rvtop 0
 xrv1 rvtop rvm useg54
 xrv2 rvm 0 useg
-* EA ibias ports: diode-connected PMOS from AVDD
-xe1 ib_ea1 ib_ea1 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xe2 ib_ea2 ib_ea2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+* ir_vdd and ir_vccc, each into its own R_VCC
+xrd1 ir_vdd rdm useg54
+xrd2 rdm 0 useg
+xrx1 ir_vccc rxm useg54
+xrx2 rxm 0 useg
+* EA ibias ports: ea_fc's diode-connected PMOS from AVDD
+xe1 ib_ea1 ib_ea1 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xe2 ib_ea2 ib_ea2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xe3 ib_ea3 ib_ea3 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xe4 ib_ea4 ib_ea4 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 * VREF: gates only, 10 pF
 cvref vref 0 10p
 * IB0/IB1: column line through 1 kOhm

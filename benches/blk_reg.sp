@@ -19,14 +19,15 @@ Vs_ea2 avdd a_ea2 0
 Vs_rc avdd a_rc 0
 
 * bench stand-ins for the ir copies and EA bias, on {tdel} after the ramp
-* They scale as 1/R of a replica unit segment, as IREF does ({irtrack}=0 holds them fixed).
+* They scale as 1/R of a replica unit segment, as IREF does ({irtrack}=0 holds them fixed). The EA
+* bias is a fifth of IREF, as bias_mirror sinks it.
 Vrsense rsense 0 DC 1
 Xrsense rsense 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 Ven en 0 DC 1 PWL(0 0 {tramp+tdel} 0 {tramp+tdel+1u} 1)
 Bir1 0 ir_reset I = {iref}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
 Bir2 0 ir_vcc I = {iref}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
-Bib1 ib_ea1 0 I = {iref}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
-Bib2 ib_ea2 0 I = {iref}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
+Bib1 ib_ea1 0 I = {iref/5}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
+Bib2 ib_ea2 0 I = {iref/5}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
 
 * VRESET regulator, vfb wire opened by a double-injection probe
 xrr a_rr 0 ir_reset vr_reset vfb_reset gate_reset vreset reg_vreset

@@ -11,8 +11,8 @@
 vsup    avdd_s 0 dc {vdd}
 rsup    avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut    avdd 0 vreset vcc vref ib0 ib1 cravix
-xboard  vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
+xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xboard  vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
 
 * ---- Column-line sweep
 * The line sweeps behind 1 kOhm in 50 mV steps, so each pin sits 30 mV below the line.

@@ -12,13 +12,18 @@
 vsup    avdd_s 0 dc {vdd}
 rsup    avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xboard  vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
+xboard  vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
 iload_r vreset 0 dc {iload}
 iload_c vcc 0 dc {iload}
+iload_d vdd 0 dc {iload}
+iload_x vccc 0 dc {iload}
 
 * ---- Top level, loop wires brought out
-* The reference loops stay closed: their wires are joined by 0 V probes that never drive.
-xdut avdd 0 vreset vcc vref ib0 ib1 fb_r_a fb_c_a r1p_a r2p_a fb_r_b fb_c_b r1p_b r2p_b cravix_loop
+* The VDD, VCCC and reference loops stay closed: their wires are joined by 0 V probes that never drive.
+xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 fb_r_a fb_c_a fb_d_a fb_x_a r1p_a r2p_a
++ fb_r_b fb_c_b fb_d_b fb_x_b r1p_b r2p_b cravix_loop
+vpr_d fb_d_b fb_d_a dc 0
+vpr_x fb_x_b fb_x_a dc 0
 vpr_a r1p_b r1p_a dc 0
 vpr_p r2p_b r2p_a dc 0
 

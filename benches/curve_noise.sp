@@ -11,10 +11,12 @@
 vsup    avdd_s 0 dc {vdd} ac 1
 rsup    avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut    avdd 0 vreset vcc vref ib0 ib1 cravix
-xboard  vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
+xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xboard  vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
 iload_r vreset 0 dc {iload}
 iload_c vcc 0 dc {iload}
+iload_d vdd 0 dc {iload}
+iload_x vccc 0 dc {iload}
 
 * ---- Density and its integral
 * The default (sparse) solver: KLU breaks .noise.

@@ -13,8 +13,8 @@
 vsup    avdd_s 0 dc {vdd}
 rsup    avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut    avdd 0 vreset vcc vref ib0 ib1 cravix
-xboard  vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
+xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xboard  vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
 iload_r vreset 0 pwl(0 {iload} {trise} {iload} {trise+tedge} {iload+istep} {tfall} {iload+istep} {tfall+tedge} {iload})
 iload_c vcc 0 pwl(0 {iload} {trise} {iload} {trise+tedge} {iload+istep} {tfall} {iload+istep} {tfall+tedge} {iload})
 

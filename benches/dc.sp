@@ -1,5 +1,5 @@
 * ==================================================================================================
-* dc.sp: VRESET, VCC and VREF at the operating point
+* dc.sp: the outputs at the operating point
 * ==================================================================================================
 
 .include ../blocks/cravix.spice
@@ -10,17 +10,21 @@
 vsup avdd_s 0 dc {vdd}
 rsup avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut avdd 0 vreset vcc vref ib0 ib1 cravix
-xboard vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
+xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xboard vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
 iload_r vreset 0 dc {iload}
 iload_c vcc 0 dc {iload}
+iload_d vdd 0 dc {iload}
+iload_x vccc 0 dc {iload}
 
 .control
 op
 let vreset_v = v(vreset)
 let vcc_v = v(vcc)
+let vdd_v = v(vdd)
+let vccc_v = v(vccc)
 let vref_v = v(vref)
 let ib0_ua = (v(vcol)-v(ib0))*1e3
-print vreset_v vcc_v vref_v ib0_ua
+print vreset_v vcc_v vdd_v vccc_v vref_v ib0_ua
 .endc
 .end

@@ -14,6 +14,8 @@ TOP = "cravix"
 LOOP_WIRES = [
     ("xea1",  2,  "vfb_reset", "vfb_reset_ea"),   # VRESET loop: diode stack to the error amplifier's inp
     ("xea2",  2,  "vfb_vcc",   "vfb_vcc_ea"),     # VCC loop
+    ("xea3",  2,  "vfb_vdd",   "vfb_vdd_ea"),     # VDD loop
+    ("xea4",  2,  "vfb_vccc",  "vfb_vccc_ea"),    # VCCC loop
     ("xiref", 11, "r1p",       "r1p_sense"),      # reference loop A: R1's top to amplifier A (r1s)
     ("xiref", 12, "r2p",       "r2p_sense"),      # reference loop P: R2's top to amplifier P (r2s)
 ]
@@ -23,6 +25,8 @@ LOOP_WIRES = [
 LIMIT_CELLS = [
     ("xea1", "ea_fc", "ea_fc_open", "sn_reset", "sn_reset_gate"),
     ("xea2", "ea_fc", "ea_fc_open", "sn_vcc",   "sn_vcc_gate"),
+    ("xea3", "ea_fc", "ea_fc_open", "sn_vdd",   "sn_vdd_gate"),
+    ("xea4", "ea_fc", "ea_fc_open", "sn_vccc",  "sn_vccc_gate"),
 ]
 
 

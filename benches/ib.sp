@@ -10,8 +10,8 @@
 vsup avdd_s 0 dc {vdd}
 rsup avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut avdd 0 vreset vcc vref ib0 ib1 cravix
-xboard vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
+xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xboard vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
 
 * The sweep steps 50 mV and the window's ends are interpolated. A 10 mV step took about 4 min a run,
 * because every point starts its own gmin stepping.

@@ -11,8 +11,8 @@ vsup avdd_s 0 pwl(0 0 {ramp} {vdd})
 rsup avdd_s avdd 1
 * IB0 and IB1 draw from the column line, not from AVDD
 vcolsrc vcol 0 dc {vcol}
-xdut avdd 0 vreset vcc vref ib0 ib1 cravix
-xboard vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
+xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xboard vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
 
 * A transient, not .op: an operating point can leave a start-up circuit half on.
 .option method=gear

@@ -12,10 +12,12 @@
 vsup    avdd_s 0 pwl(0 0 {ramp} {vdd} {tdip} {vdd} {tdip+tedge} {vdip} {tdip+tedge+wdip} {vdip} {tdip+2*tedge+wdip} {vdd})
 rsup    avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut    avdd 0 vreset vcc vref ib0 ib1 cravix
-xboard  vreset vcc vref ib0 ib1 vcol 0 board esr={esr}
+xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xboard  vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
 iload_r vreset 0 dc {iload}
 iload_c vcc 0 dc {iload}
+iload_d vdd 0 dc {iload}
+iload_x vccc 0 dc {iload}
 
 .option method=gear
 .tran 0.2u {tstop} 0 2u

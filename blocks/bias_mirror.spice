@@ -2,7 +2,7 @@
 * bias_mirror.spice: gate-line copies, VREF and the column sinks
 * ================================================================================================
 
-.subckt bias_mirror avdd vee pb pbc ir_reset ir_vcc ib_ea1 ib_ea2 vref ib0 ib1
+.subckt bias_mirror avdd vee pb pbc ir_reset ir_vcc ir_vdd ir_vccc ib_ea1 ib_ea2 ib_ea3 ib_ea4 vref ib0 ib1
 
 * ------------------------------------------------------------------------------------------------
 * Output-setting copies
@@ -24,6 +24,20 @@ xpv2 vs1  pb  vc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd
 xpv3 avdd pb  vs2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpv4 vs2  pb  vc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 xpv5 ir_vcc pbc vc avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+
+* ir_vdd, into VDD's R_VCC
+xpd1 avdd pb  ds1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xpd2 ds1  pb  dc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xpd3 avdd pb  ds2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xpd4 ds2  pb  dc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xpd5 ir_vdd pbc dc avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+
+* ir_vccc, into VCCC's R_VCC
+xpx1 avdd pb  xs1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xpx2 xs1  pb  xc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xpx3 avdd pb  xs2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xpx4 xs2  pb  xc  avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xpx5 ir_vccc pbc xc avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 
 * VREF branch, into R3
 xpf1 avdd pb  fs1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
@@ -84,10 +98,15 @@ xccb ncb vee sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ------------------------------------------------------------------------------------------------
 * EA bias sinks
 * ------------------------------------------------------------------------------------------------
-xne1 ne1    ncb vee vee sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ 1:1 on xnb1, not output-setting
-xnc1 ib_ea1 nsp ne1 vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ holds the sink's drain near 2.2 V
-xne2 ne2    ncb vee vee sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xnc2 ib_ea2 nsp ne2 vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+* One fifth of IREF each: ea_fc mirrors its 1 uA bias diode up to its tail and cascode lines.
+xne1 ne1    ncb vee vee sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1 $ W 1.2, not 1: narrow-width effect; 1.1 uA at tt, not output-setting
+xnc1 ib_ea1 nsp ne1 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ holds the sink's drain near 2.2 V
+xne2 ne2    ncb vee vee sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
+xnc2 ib_ea2 nsp ne2 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xne3 ne3    ncb vee vee sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
+xnc3 ib_ea3 nsp ne3 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xne4 ne4    ncb vee vee sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
+xnc4 ib_ea4 nsp ne4 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * ------------------------------------------------------------------------------------------------
 * IB reference, wide-swing

@@ -33,8 +33,8 @@ add("")
 add(".subckt ea_fc avdd vee inp inn out ibias")
 
 add("")
-add("* ibias diode, 5 units")
-lines += units("p", "Pbd", 5, "ibias", "ibias", "avdd", "avdd", 2, 4)
+add("* ibias diode, 1 unit")
+add(mos("p", "Pbd1", "ibias", "ibias", "avdd", "avdd", 2, 4, "1 uA from the mirror: 1:4 to the tail saves 4 uA"))
 
 add("")
 add("* tail 4 uA")

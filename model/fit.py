@@ -179,17 +179,22 @@ def ref_deck(env):
              "vm_qb e_bg e_b dc 0",
              "vm_r2 r2g r2p dc 0",
              "xiref avdd 0 e_a e_bg e_c r1p 0 r2g e_c pb pbc r1p r2p iref_gen",
-             "xbm avdd 0 pb pbc ir_reset ir_vcc ib_ea1 ib_ea2 vref ib0 ib1 bias_mirror",
-             "cw_pb pb 0 0.15p", "cw_pbc pbc 0 0.15p",
+             "xbm avdd 0 pb pbc ir_reset ir_vcc ir_vdd ir_vccc ib_ea1 ib_ea2 ib_ea3 ib_ea4 vref ib0 ib1"
+             " bias_mirror",
+             "cw_pb pb 0 0.25p", "cw_pbc pbc 0 0.25p",
              "* copies into the blocks they feed: the regulators with their pass devices off",
              "vm_r0 ir_reset r0top dc 0", "xrr avdd 0 r0top vr_r vfb_r avdd out_r reg_vreset",
              "rout_r out_r 0 1meg",
              "vm_rvcc ir_vcc rvtop dc 0", "xrc avdd 0 rvtop vr_c vfb_c avdd out_c reg_vcc",
              "rout_c out_c 0 1meg",
+             "xrd avdd 0 ir_vdd vr_d vfb_d avdd out_d reg_vcc", "rout_d out_d 0 1meg",
+             "xrx avdd 0 ir_vccc vr_x vfb_x avdd out_x reg_vcc", "rout_x out_x 0 1meg",
              "* and the error amplifiers, inputs at vr, outputs to a 1 MOhm load",
              "vm_ea1 ea1 ib_ea1 dc 0", "vm_ea2 ea2 ib_ea2 dc 0", "vin_ea in_ea 0 dc 1.35",
              "xea1 avdd 0 in_ea in_ea out_ea1 ea1 ea_fc", "rout_ea1 out_ea1 0 1meg",
              "xea2 avdd 0 in_ea in_ea out_ea2 ea2 ea_fc", "rout_ea2 out_ea2 0 1meg",
+             "xea3 avdd 0 in_ea in_ea out_ea3 ib_ea3 ea_fc", "rout_ea3 out_ea3 0 1meg",
+             "xea4 avdd 0 in_ea in_ea out_ea4 ib_ea4 ea_fc", "rout_ea4 out_ea4 0 1meg",
              "* VREF gate load and the column lines",
               "cvref vref 0 10p",
               "vcol col 0 dc 2.5",
@@ -258,8 +263,13 @@ def board_lines():
     return [f".include {os.path.join(ROOT, 'benches', 'board.spice')}",
             "vsup avdd_s 0 dc 5", "rsup avdd_s avdd 1",
             f"vcolsrc vcol 0 dc {COLUMN_V}",
-            "xboard vreset vcc vref ib0 ib1 vcol 0 board esr=0.01",
-            "iload_r vreset 0 dc 0", "iload_c vcc 0 dc 0"]
+            "xboard vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr=0.01",
+            "iload_r vreset 0 dc 0", "iload_c vcc 0 dc 0", "iload_d vdd 0 dc 0", "iload_x vccc 0 dc 0"]
+
+
+def tied_off_lines():
+    """The model has no VDD or VCCC pins: their reservoirs get a DC path and no load."""
+    return ["rtie_d vdd 0 1meg", "rtie_x vccc 0 1meg"]
 
 
 def output_body():
@@ -267,8 +277,8 @@ def output_body():
             "let ib0_ua = (v(vcol)-v(ib0))*1e3", "print " + " ".join(CHECK_NAMES)]
 
 
-def load_conditions(points):
-    return [(temp, [("vsup", vdd), ("iload_r", load), ("iload_c", load)]) for temp, vdd, load in points]
+def load_conditions(points, sinks=("iload_r", "iload_c", "iload_d", "iload_x")):
+    return [(temp, [("vsup", vdd)] + [(sink, load) for sink in sinks]) for temp, vdd, load in points]
 
 
 def whole_deck(env, points):
@@ -276,7 +286,7 @@ def whole_deck(env, points):
     lines = ["* whole circuit on transistors", *header_lines(env),
              f".include {os.path.join(ROOT, 'blocks', 'cravix.spice')}",
              *board_lines(),
-             "xdut avdd 0 vreset vcc vref ib0 ib1 cravix",
+             "xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix",
              ".control", control_points(load_conditions(points), output_body()), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -287,9 +297,11 @@ def model_deck(osdi, params, points):
     lines = ["* Verilog-A model of the whole circuit",
              *board_lines(),
              f".model cravix_va cravix {card}",
+             *tied_off_lines(),
              "ndut avdd 0 vreset vcc vref ib0 ib1 cravix_va",
              ".control", f"pre_osdi {osdi}",
-             control_points(load_conditions(points), output_body()), ".endc", ".end", ""]
+             control_points(load_conditions(points, ("iload_r", "iload_c")), output_body()),
+             ".endc", ".end", ""]
     return "\n".join(lines)
 
 

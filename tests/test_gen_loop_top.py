@@ -11,10 +11,13 @@ TOP = ROOT / "blocks" / "cravix.spice"
 LOOP_WIRES = [
     ("xea1", 2, "vfb_reset", "vfb_reset_ea"),
     ("xea2", 2, "vfb_vcc", "vfb_vcc_ea"),
+    ("xea3", 2, "vfb_vdd", "vfb_vdd_ea"),
+    ("xea4", 2, "vfb_vccc", "vfb_vccc_ea"),
     ("xiref", 11, "r1p", "r1p_sense"),
     ("xiref", 12, "r2p", "r2p_sense"),
 ]
-LIMIT_CELLS = [("xea1", "sn_reset", "sn_reset_gate"), ("xea2", "sn_vcc", "sn_vcc_gate")]
+LIMIT_CELLS = [("xea1", "sn_reset", "sn_reset_gate"), ("xea2", "sn_vcc", "sn_vcc_gate"),
+               ("xea3", "sn_vdd", "sn_vdd_gate"), ("xea4", "sn_vccc", "sn_vccc_gate")]
 
 
 def generate(source, folder):
@@ -38,7 +41,7 @@ def opened(tmp_path_factory):
 
 # ---- Known answers on the top level
 
-def test_loop_copy_breaks_exactly_the_four_loop_wires(opened):
+def test_loop_copy_breaks_exactly_the_six_loop_wires(opened):
     original = body(logical_lines(TOP.read_text()), "cravix")
     copy = body(logical_lines(opened), "cravix_loop")
     assert len(copy) == len(original)
@@ -69,7 +72,7 @@ def test_limit_copy_swaps_only_the_amplifiers(opened):
     copy = body(logical_lines(opened), "cravix_limit")
     assert len(copy) == len(original)
     changed = {a.split()[0]: (a.split(), b.split()) for a, b in zip(original[1:-1], copy[1:-1]) if a != b}
-    assert sorted(changed) == ["xea1", "xea2"]
+    assert sorted(changed) == ["xea1", "xea2", "xea3", "xea4"]
     for instance, net, gate in LIMIT_CELLS:
         before, after = changed[instance]
         assert before[-1] == "ea_fc"
@@ -103,7 +106,8 @@ def test_top_without_a_loop_wire_fails(tmp_path, instance, pin, net, new):
     assert f"expected {net}" in failing(source, tmp_path)
 
 
-@pytest.mark.parametrize("instance, net", [("xrr", "vfb_reset"), ("xrc", "vfb_vcc")])
+@pytest.mark.parametrize("instance, net", [("xrr", "vfb_reset"), ("xrc", "vfb_vcc"),
+                                           ("xrd", "vfb_vdd"), ("xrx", "vfb_vccc")])
 def test_loop_net_with_no_driving_side_fails(tmp_path, instance, net):
     text = "\n".join(" ".join("vfb_elsewhere" if w == net else w for w in line.split())
                      if line.split()[:1] == [instance] else line

@@ -1,5 +1,5 @@
 * The top level cut off before its .ends
-.subckt cravix avdd vee vreset vcc vref ib0 ib1
+.subckt cravix avdd vee vreset vcc vdd vccc vref ib0 ib1
 xcore vee e_a e_b e_c r1p vee r2p e_c ref_core
 xiref avdd vee e_a e_b e_c r1p vee r2p e_c pb pbc r1p r2p iref_gen
 xrr avdd vee ir_reset vr_reset vfb_reset gate_reset vreset reg_vreset
