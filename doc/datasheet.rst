@@ -6,15 +6,19 @@ Cravix datasheet
 
 Cravix is a 5 V bias generator for the readout of an intra-oral dental X-ray CMOS image sensor, built on
 SKY130 (sky130A) with g5v0d10v5 devices, substrate PNPs, res_high_po resistors and cap_mim_m3_1
-capacitors. From one supply AVDD it makes a 2.70 V low-noise pixel-reset supply (VRESET), a 4.20 V
-row-select supply (VCC), a 0.64 V gate reference (VREF) and two 30 uA column sinks (IB0 and IB1). Every
-output is set by one reference current IREF = VEB/R1 + dVEB/R2 (5.1 uA at tt), and no output is trimmed.
+capacitors. From one supply AVDD it makes a 2.70 V low-noise pixel-reset supply (VRESET), three 4.20 V
+supplies (VCC for row select, VDD for the digital I/O, VCCC for the output amplifiers' bulk bias), a
+0.64 V gate reference (VREF) and two 30 uA column sinks (IB0 and IB1). Every output is set by one
+reference current IREF = VEB/R1 + dVEB/R2 (5.1 uA at tt), and no output is trimmed.
 
 Each regulator forms its reference vr = R x IREF across a string of resistor segments, filters it with
 2 MOhm and 50 pF, and closes its loop through a stack of equal PMOS diodes, each in its own n-well with
-its body on its own source. VRESET is therefore 2 vr and VCC is 3 vr. A folded-cascode error amplifier
+its body on its own source. VRESET is therefore 2 vr, and VCC, VDD and VCCC are 3 vr each. VDD and VCCC
+are copies of the VCC regulator, each with its own reference copy. A folded-cascode error amplifier
 drives a PMOS pass device through a source follower, and the 100 nF off-chip reservoir sets the dominant
-pole. Each error amplifier also holds its regulator's current limit, 5.9-8.0 mA into a short.
+pole. Each error amplifier also holds its regulator's current limit. Each pass device's n-well follows
+the higher of AVDD and the output, and its gate is held off while AVDD is below the output, so a supply
+dip draws no current back out of the reservoirs.
 
 The blocks are connected as shown below.
 
@@ -25,8 +29,10 @@ The blocks are connected as shown below.
     R1 74 units   Kelvin sense, start-up                                 +-- ir_reset --> reg_vreset --> VRESET
     R2 4 units                                                           |    R0 53 units, 2 diodes
     (drawn)                                                              +-- ir_vcc ----> reg_vcc -----> VCC
+                                                                         +-- ir_vdd ----> reg_vcc -----> VDD
+                                                                         +-- ir_vccc ---> reg_vcc -----> VCCC
                                                                          |    R_VCC 55 units, 3 diodes
-                                                                         +-- ib_ea1, ib_ea2 --> ea_fc x2
+                                                                         +-- ib_ea1-4 --> ea_fc x4
                                                                          |    (pass gate, current limit)
                                                                          +-- R3 25 units -------------> VREF
                                                                          +-- 6 units each ------------> IB0, IB1
@@ -40,7 +46,8 @@ an interleaved resistor row. It measures 257.2 x 26.9 um (6919 um2) and is shown
 2. Pins
 -------
 
-The top level (cravix) has the ports listed below.
+The top level (cravix) has the ports listed below, in the order ``avdd vee vreset vcc vdd vccc vref ib0
+ib1``.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +68,12 @@ The top level (cravix) has the ports listed below.
    * - VCC
      - output
      - 4.20 V row-select supply, 0 to 1 mA, 100 nF off chip
+   * - VDD
+     - output
+     - 4.20 V digital I/O supply, 0 to 1 mA, 100 nF off chip
+   * - VCCC
+     - output
+     - 4.20 V output-amplifier bulk bias, 0 to 1 mA, 100 nF off chip
    * - VREF
      - output
      - 0.64 V gate reference (R3 x IREF), high impedance, gate loads only
@@ -89,11 +102,11 @@ Every figure in this datasheet holds under the conditions below unless a table g
      - 0
      - 27
      - 70
-   * - load on VRESET and on VCC, on chip (mA)
+   * - load on each regulated output, on chip (mA)
      - 0
      -
      - 1
-   * - reservoir on VRESET and on VCC (nF)
+   * - reservoir on each regulated output (nF)
      -
      - 100
      -

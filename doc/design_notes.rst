@@ -245,6 +245,31 @@ because the worst corner is 11 mV low, but the model follows the block runs and 
 ``signoff sim signoff/cravix.toml model --corner tt,ss_cold,ff_hot``, 2026-12-24). That row holds the
 untrimmed centre within 40 mV of 2.70 V, the one-die budget of 81 mV less 3 sigma of mismatch.
 
+1.10 VDD and VCCC
+~~~~~~~~~~~~~~~~~
+
+VDD and VCCC are two more instances of the VCC design (reg_vcc with its own ea_fc, instances xrd, xea3
+and xrx, xea4), each on its own cascoded copy from bias_mirror (ir_vdd, ir_vccc) and its own error
+amplifier bias sink (ib_ea3, ib_ea4). They share no node with VCC beyond AVDD, VEE and the gate lines, so
+a short or a fault on one output leaves the other references alone, and each has its own vr filter. The
+board model holds two more 100 nF reservoirs with 1 nH and the ESR sweep. The loop and limit benches
+open the two new loops at the same pins as VCC's (benches/gen_loop_top.py), and the short bench shorts
+the four outputs in turn and all together.
+
+1.11 Quiescent current
+~~~~~~~~~~~~~~~~~~~~~~
+
+Two VCC-type regulators add about 24 uA each (amplifier 15.1, reference copy 5.1, diode stack 3.8), which
+would have put the IP at 144 uA. Two savings were open: the error amplifier's bias diode, which took
+5 uA and mirrored its tail 1:1, or VDD and VCCC taking vr from VCC's filter (10.2 uA). The bias diode
+was cut to one unit (1.1 uA from a W=1.2 L=10 sink in bias_mirror), mirrored 1:4 to the tail and 1:1 to
+the cascode line, in all four amplifiers alike. That saves about 4 uA an amplifier, 16 uA in all, which
+is more than the shared reference would, and it keeps one reference a regulator, so a fault or a short
+on one output cannot pull another. The amplifier's tail, folding and output currents are unchanged, so
+its gain, bandwidth and noise stay as they were. The whole IP draws 130.7 uA at tt
+(``signoff sim signoff/cravix.toml iq --corner tt``, schematic with the reference core extracted,
+2026-12-24), against the budget of 140 uA.
+
 2. Design failures
 ------------------
 
@@ -437,6 +462,14 @@ moves it into place only once the file reads back as a PNG. gen_loop_top.py coun
 had opened, so one wire found twice could stand in for one never found, and a short instance line
 raised an IndexError. It now requires each wire exactly once, reports a missing pin by name, and fails
 when an opened net reaches no other device in the copy.
+
+2.22 Error amplifier bias sinks at the narrow-width edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first 1 uA bias sinks were W=1 L=10 copies of the W=5 L=10 ncb diode. They gave 0.89 uA at tt,
+because the kit's narrow-width effect raises the threshold at W=1. Each amplifier's tail ran 15% low, its
+input offset moved, and VRESET fell 6.7 mV and VCC 10.4 mV (dc bench, tt, schematic). At W=1.2 the sinks
+give 1.1 uA and VRESET is back at 2.717 V.
 
 3. Seen and not acted on
 ------------------------

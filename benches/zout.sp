@@ -1,0 +1,28 @@
+* ==================================================================================================
+* zout.sp: VRESET output impedance
+* ==================================================================================================
+
+.include ../blocks/cravix.spice
+.include board.spice
+
+.param vdd=5 iload=0 esr=0.01 vcol=2.5
+
+vsup avdd_s 0 dc {vdd}
+rsup avdd_s avdd 1
+vcolsrc vcol 0 dc {vcol}
+xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xboard vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
+
+* 1 A ac into VRESET, so the pin voltage reads in ohms
+iload_r vreset 0 dc {iload} ac 1
+iload_c vcc 0 dc {iload}
+iload_d vdd 0 dc {iload}
+iload_x vccc 0 dc {iload}
+
+.ac dec 10 1 100k
+.save v(vreset)
+
+* impedance at 10 Hz and 1 kHz, reservoirs in place
+.meas ac vreset_z10_ohm find vm(vreset) at=10
+.meas ac vreset_z1k_ohm find vm(vreset) at=1k
+.end
