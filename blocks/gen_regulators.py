@@ -10,12 +10,17 @@ SEGMENT = "sky130_fd_pr__res_high_po w=1.41 l=20.5"
 FILTER_SEGMENT = "sky130_fd_pr__res_high_po w=0.35 l=250"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 RULE = "* " + "=" * 98
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 
 
 def pmos(name, drain, gate, source, body, width, length, reason=""):
     line = (f"X{name} {drain} {gate} {source} {body} {PFET} w={width} l={length} "
             f"ad={{{width}*0.29}} as={{{width}*0.29}} pd={{2*({width}+0.29)}} ps={{2*({width}+0.29)}} nf=1")
     return line + (f" $ {reason}" if reason else "")
+
+
+def nmos(name, drain, gate, source, body, width, length, reason=""):
+    return pmos(name, drain, gate, source, body, width, length, reason).replace(PFET, NFET)
 
 
 def series(prefix, count, first, last, device, reason=""):
@@ -46,8 +51,36 @@ def regulator(name, title, resistor, units, vr, diodes, diode_current, pass_reas
         lines.append(f"XCf{i + 1} vr vee {MIM} w=79 l=79" + (" $ 4 x 12.5 pF: pole about 1.6 kHz" if i == 0 else ""))
     lines.append("")
 
-    lines.append("* pass device")
-    lines.append(pmos("Mpass", "vout", "gate", "avdd", "avdd", 400, 0.5, pass_reason))
+    lines.append("* pass device, in its own n-well")
+    lines.append(pmos("Mpass", "vout", "pass_gate", "avdd", "well", 400, 0.5, pass_reason))
+    lines.append("")
+
+    # Dip sense (S2): while AVDD is below vout, the pass device's n-well moves from AVDD to vout and its
+    # gate is held at the well, so no drain-to-well junction conducts and the pass device stays off.
+    lines.append("* avdd shifted down one threshold, for the dip sense")
+    lines.append(pmos("Mshift", "shifted", "shifted", "avdd", "avdd", 2, 0.5,
+                      "diode at 1 uA: shifted sits one threshold below avdd"))
+    lines += series("Rshift", 16, "shifted", "vee", FILTER_SEGMENT, "16 x 250 kOhm: 1 uA, the sense's only standing current")
+    lines.append("")
+
+    lines.append("* cut: high while avdd is below vout")
+    lines.append(pmos("Mcut", "cut", "shifted", "vout", "well", 2, 0.5,
+                      "conducts once vout is a threshold above shifted, i.e. above avdd"))
+    lines += series("Rcut", 4, "cut", "vee", FILTER_SEGMENT, "4 x 250 kOhm: holds cut low; 4 uA from vout only in a dip")
+    lines.append(pmos("Mbar", "bar", "cut", "avdd", "avdd", 1, 0.5, "minimum inverter: drives two gates"))
+    lines.append(nmos("Mbar_n", "bar", "cut", "vee", "vee", 1, 1, "long enough to be off at cut = 0"))
+    lines.append("")
+
+    lines.append("* well switch: the n-well follows the higher of avdd and vout")
+    lines.append(pmos("Mwell_avdd", "well", "cut", "avdd", "well", 4, 0.5, "carries only well charge: 4 um is ample"))
+    lines.append(pmos("Mwell_out", "well", "bar", "vout", "well", 4, 0.5, "as Mwell_avdd, from the output's side"))
+    lines.append(f"XCwell avdd well {MIM} w=31.6 l=31.6 $ 2 pF: well rises with avdd before cut falls")
+    lines.append("")
+
+    lines.append("* pass gate: from the amplifier, or held at the well")
+    lines.append(pmos("Mswitch", "pass_gate", "cut", "gate", "well", 4, 0.5,
+                      "a few kOhm: its pole with the pass gate lies far above crossover"))
+    lines.append(pmos("Mhold", "pass_gate", "bar", "well", "well", 4, 0.5, "ties the pass gate to its well in a dip"))
     lines.append("")
 
     # Each diode sits in its own n-well with its body on its own source, so body effect can't
