@@ -86,11 +86,17 @@ xr325 r3x vee vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 * ------------------------------------------------------------------------------------------------
 * Bias branch and gate lines ncb, nsp
 * ------------------------------------------------------------------------------------------------
-* One P_U into two NMOS diodes. ncb (about 1.26 V) is the wide-swing cascode gate and the EA sinks' gate
-* line. nsp (3.19-3.56 V) holds each sink device under about 2.7 V with 4.5 V on a pin.
-xpb1 nsp  pb  avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1 $ no cascode: drain near 3.7 V
-xnb2 nsp  nsp ncb  vee  sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ W/L 0.15: keeps xpb1 out of triode at ss, 70 C
+* ncb and nsp come from two branches. One P_U into the diode xnb1 gives ncb (about 1.28 V), the wide-swing
+* cascode gate and the EA sinks' gate line; with nothing stacked on it, ncb holds its value down to an
+* AVDD of 3 V. A tenth of a P_U into two diodes gives nsp (3.2-3.4 V at 5 V), which holds each sink device
+* under about 2.7 V with 4.5 V on a pin. When nsp was stacked on ncb, ncb sagged to 1.11 V with AVDD at
+* 3.0 V, the sinks went to the edge of triode, and a 1 us step from 3.0 to 5.25 V lifted ncb and coupled
+* through their drain-gate capacitance into nb: IB0 rose 26% (powerup bench, ff_hot, pause at 3.0 V).
+xpb1 ncb  pb  avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1 $ no cascode: 3.5 V of headroom at 5 V
 xnb1 ncb  ncb vee  vee  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ W/L 0.5: cascode VGS plus 0.3 V for N1
+xpb2 nsp  pb  avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ a tenth of P_U: 0.5 uA, nsp drives gates only
+xnb2 nsp  nsp nspl vee  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ W/L 0.021: about 2 V of VGS at 0.5 uA
+xnb3 nspl nspl vee vee  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ W/L 0.05: xnb1's density at a tenth of its current
 * decoupling of ncb and nsp against column-line edges
 xcsp nsp vee sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccb ncb vee sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -154,5 +160,9 @@ x1e1 b1e nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=1
 x1f3 ib1 nsp a1f vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x1f2 a1f ncb b1f vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 x1f1 b1f nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+
+* VREF filter: what is left of a supply step on pb (about 0.3% for 5 us) is averaged by R3 with this
+* capacitor (13 us), which took VREF's excursion from 2.1 to 0.8 mV at tt.
+xcvref vref vee sky130_fd_pr__cap_mim_m3_1 w=224 l=224 $ 100 pF: with R3, a 13 us pole
 
 .ends bias_mirror
