@@ -22,6 +22,13 @@ iload_x vccc 0 dc {iload}
 * The VDD, VCCC and reference loops stay closed: their wires are joined by 0 V probes that never drive.
 xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 fb_r_a fb_c_a fb_d_a fb_x_a r1p_a r2p_a
 + fb_r_b fb_c_b fb_d_b fb_x_b r1p_b r2p_b cravix_loop
+
+* Starting guesses for the operating point. From all-zero nodes the start-up latch (det, run) and the
+* pass devices' well switches leave Newton without a path: gmin and source stepping can fail and
+* ngspice's transient fallback stops before the outputs settle. .nodeset only seeds the first
+* iterations; the solution is the circuit's own.
+.nodeset v(vreset)=2.7 v(vcc)=4.2 v(vdd)=4.2 v(vccc)=4.2 v(vref)=0.64 v(xdut.pb)={vdd-1.7}
++ v(xdut.pbc)={vdd-2.45} v(xdut.xiref.det)=0 v(xdut.xiref.run)={vdd}
 vpr_d fb_d_b fb_d_a dc 0
 vpr_x fb_x_b fb_x_a dc 0
 vpr_a r1p_b r1p_a dc 0

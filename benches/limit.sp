@@ -27,6 +27,13 @@ vfx     fx_n 0 dc {frac*4.20}
 xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 sn_r_a sn_c_a sn_d_a sn_x_a
 + sn_r_b sn_c_b sn_d_b sn_x_b cravix_limit
 
+* Starting guesses for the operating point. From all-zero nodes the start-up latch (det, run) and the
+* pass devices' well switches leave Newton without a path: gmin and source stepping can fail and
+* ngspice's transient fallback stops before the outputs settle. .nodeset only seeds the first
+* iterations; the solution is the circuit's own.
+.nodeset v(vreset)=2.7 v(vcc)=4.2 v(vdd)=4.2 v(vccc)=4.2 v(vref)=0.64 v(xdut.pb)={vdd-1.7}
++ v(xdut.pbc)={vdd-2.45} v(xdut.xiref.det)=0 v(xdut.xiref.run)={vdd}
+
 * ---- Double-injection probes (Middlebrook), one drive at a time
 * The a side is the sense node, the b side the clamp's gate. A margin is printed only where T at 10 Hz
 * is a positive real gain above 10 dB, that is, where the limit is in control.

@@ -23,6 +23,13 @@ iload_x vccc 0 dc {iload}
 xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 fb_r_a fb_c_a fb_d_a fb_x_a r1p_a r2p_a
 + fb_r_b fb_c_b fb_d_b fb_x_b r1p_b r2p_b cravix_loop
 
+* Starting guesses for the operating point. From all-zero nodes the start-up latch (det, run) and the
+* pass devices' well switches leave Newton without a path: gmin and source stepping can fail and
+* ngspice's transient fallback stops before the outputs settle. .nodeset only seeds the first
+* iterations; the solution is the circuit's own.
+.nodeset v(vreset)=2.7 v(vcc)=4.2 v(vdd)=4.2 v(vccc)=4.2 v(vref)=0.64 v(xdut.pb)={vdd-1.7}
++ v(xdut.pbc)={vdd-2.45} v(xdut.xiref.det)=0 v(xdut.xiref.run)={vdd}
+
 * ---- Double-injection probes (Middlebrook), one drive at a time
 * T = (Tv*Ti - 1) / (Tv + Ti + 2). Each loop prints a margin only when T at 10 Hz is a positive real
 * gain: 40 dB for the regulators, 20 dB for the two reference loops, whose gains are held near 30 dB

@@ -14,6 +14,13 @@ vsup avdd_s 0 dc {vdd}
 rsup avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
 xdut avdd 0 pin_r pin_c pin_d pin_x vref ib0 ib1 cravix
+
+* Starting guesses for the operating point. From all-zero nodes the start-up latch (det, run) and the
+* pass devices' well switches leave Newton without a path: gmin and source stepping can fail and
+* ngspice's transient fallback stops before the outputs settle. .nodeset only seeds the first
+* iterations; the solution is the circuit's own.
+.nodeset v(vreset)=2.7 v(vcc)=4.2 v(vdd)=4.2 v(vccc)=4.2 v(vref)=0.64 v(xdut.pb)={vdd-1.7}
++ v(xdut.pbc)={vdd-2.45} v(xdut.xiref.det)=0 v(xdut.xiref.run)={vdd}
 * pin currents, positive out of the chip
 vam_r pin_r vreset dc 0
 vam_c pin_c vcc dc 0

@@ -92,14 +92,36 @@ xr325 r3x vee vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 * under about 2.7 V with 4.5 V on a pin. When nsp was stacked on ncb, ncb sagged to 1.11 V with AVDD at
 * 3.0 V, the sinks went to the edge of triode, and a 1 us step from 3.0 to 5.25 V lifted ncb and coupled
 * through their drain-gate capacitance into nb: IB0 rose 26% (powerup bench, ff_hot, pause at 3.0 V).
-xpb1 ncb  pb  avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1 $ no cascode: 3.5 V of headroom at 5 V
+xpb1 ncbd pb  avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1 $ no cascode: 3 V of headroom at 5 V, 1.2 V at 3 V
+xrcb1 ncbd ncbd_1 vee sky130_fd_pr__res_high_po w=1.41 l=20.5 $ 20 x 5 kOhm: ncb's capacitor can't empty into AVDD through xpb1's drain in a dip
+xrcb2 ncbd_1 ncbd_2 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb3 ncbd_2 ncbd_3 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb4 ncbd_3 ncbd_4 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb5 ncbd_4 ncbd_5 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb6 ncbd_5 ncbd_6 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb7 ncbd_6 ncbd_7 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb8 ncbd_7 ncbd_8 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb9 ncbd_8 ncbd_9 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb10 ncbd_9 ncbd_10 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb11 ncbd_10 ncbd_11 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb12 ncbd_11 ncbd_12 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb13 ncbd_12 ncbd_13 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb14 ncbd_13 ncbd_14 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb15 ncbd_14 ncbd_15 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb16 ncbd_15 ncbd_16 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb17 ncbd_16 ncbd_17 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb18 ncbd_17 ncbd_18 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb19 ncbd_18 ncbd_19 vee sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrcb20 ncbd_19 ncb vee sky130_fd_pr__res_high_po w=1.41 l=20.5
 xnb1 ncb  ncb vee  vee  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ W/L 0.5: cascode VGS plus 0.3 V for N1
 xpb2 nsp  pb  avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ a tenth of P_U: 0.5 uA, nsp drives gates only
 xnb2 nsp  nsp nspl vee  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ W/L 0.021: about 2 V of VGS at 0.5 uA
 xnb3 nspl nspl vee vee  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ W/L 0.05: xnb1's density at a tenth of its current
-* decoupling of ncb and nsp against column-line edges
-xcsp nsp vee sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xccb ncb vee sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* decoupling of ncb and nsp against column-line edges; ncb's 40 pF also averages a supply step's pulse on
+* pb (the linestep bench). 20 pF on nsp as well made IB0 overshoot at power-up, since
+* 0.5 uA charges it in about 100 us.
+xcsp nsp vee sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+xccb ncb vee sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF, behind xrcb so it can't empty into AVDD
 
 * ------------------------------------------------------------------------------------------------
 * EA bias sinks
@@ -125,44 +147,50 @@ xnr1 nr  nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=1
 * ------------------------------------------------------------------------------------------------
 x0a3 ib0 nsp a0a vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ splitter: source near 2.2 V at a high pin
 x0a2 a0a ncb b0a vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ wide-swing cascode
-x0a1 b0a nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1 $ sink, the reference unit's size
+x0a1 b0a nbf vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1 $ sink, the reference unit's size
 x0b3 ib0 nsp a0b vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x0b2 a0b ncb b0b vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-x0b1 b0b nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+x0b1 b0b nbf vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 x0c3 ib0 nsp a0c vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x0c2 a0c ncb b0c vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-x0c1 b0c nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+x0c1 b0c nbf vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 x0d3 ib0 nsp a0d vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x0d2 a0d ncb b0d vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-x0d1 b0d nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+x0d1 b0d nbf vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 x0e3 ib0 nsp a0e vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x0e2 a0e ncb b0e vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-x0e1 b0e nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+x0e1 b0e nbf vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 x0f3 ib0 nsp a0f vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x0f2 a0f ncb b0f vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-x0f1 b0f nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+x0f1 b0f nbf vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 
 x1a3 ib1 nsp a1a vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x1a2 a1a ncb b1a vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-x1a1 b1a nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+x1a1 b1a nbf vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 x1b3 ib1 nsp a1b vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x1b2 a1b ncb b1b vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-x1b1 b1b nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+x1b1 b1b nbf vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 x1c3 ib1 nsp a1c vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x1c2 a1c ncb b1c vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-x1c1 b1c nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+x1c1 b1c nbf vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 x1d3 ib1 nsp a1d vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x1d2 a1d ncb b1d vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-x1d1 b1d nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+x1d1 b1d nbf vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 x1e3 ib1 nsp a1e vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x1e2 a1e ncb b1e vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-x1e1 b1e nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+x1e1 b1e nbf vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 x1f3 ib1 nsp a1f vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 x1f2 a1f ncb b1f vee sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-x1f1 b1f nb  vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+x1f1 b1f nbf vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 
-* VREF filter: what is left of a supply step on pb (about 0.3% for 5 us) is averaged by R3 with this
-* capacitor (13 us), which took VREF's excursion from 2.1 to 0.8 mV at tt.
-xcvref vref vee sky130_fd_pr__cap_mim_m3_1 w=224 l=224 $ 100 pF: with R3, a 13 us pole
+* VREF and IB filters: what is left of a supply step on pb (pb carries 20 pF to AVDD) is averaged by R3
+* with 200 pF on VREF (25 us), and by 1 MOhm into the sinks' gates (nbf), whose own gate capacitance,
+* about 25 pF, makes a similar pole. Neither carries DC current, so neither moves a value.
+xcvref1 vref vee sky130_fd_pr__cap_mim_m3_1 w=224 l=224 $ 2 x 100 pF: with R3 (125 kOhm), a 25 us pole
+xcvref2 vref vee sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+xrnb1 nb nbf_1 vee sky130_fd_pr__res_high_po w=0.35 l=250 $ 4 x 250 kOhm: with the sinks' gates (about 25 pF), a pole near 6 kHz
+xrnb2 nbf_1 nbf_2 vee sky130_fd_pr__res_high_po w=0.35 l=250
+xrnb3 nbf_2 nbf_3 vee sky130_fd_pr__res_high_po w=0.35 l=250
+xrnb4 nbf_3 nbf vee sky130_fd_pr__res_high_po w=0.35 l=250
 
 .ends bias_mirror

@@ -75,6 +75,9 @@ def regulator(name, title, resistor, units, vr, diodes, diode_current, pass_reas
     lines.append(pmos("Mwell_avdd", "well", "cut", "avdd", "well", 4, 0.5, "carries only well charge: 4 um is ample"))
     lines.append(pmos("Mwell_out", "well", "bar", "vout", "well", 4, 0.5, "as Mwell_avdd, from the output's side"))
     lines.append(f"XCwell avdd well {MIM} w=31.6 l=31.6 $ 2 pF: well rises with avdd before cut falls")
+    lines += series("Rwell", 4, "well", "avdd", FILTER_SEGMENT,
+                    "4 x 250 kOhm: a DC path for the well, so the operating point converges; "
+                    "no current in use, about 4 uA from the output in a dip")
     lines.append("")
 
     lines.append("* pass gate: from the amplifier, or held at the well")

@@ -161,10 +161,9 @@ other block is the schematic. No figure in sections 5 to 9 comes from the model.
    * - T
      - ``signoff sim signoff/cravix.toml tran --corner tt -j 2``
      - start-up and load step at tt, both ramps, 0 and 70 C, 4.75 and 5.25 V
-   * - P
-     - ``signoff sim signoff/cravix.toml supply --corner tt,ss_cold,ff_hot --at temp=0,70``
-       (Cravix design notes, section 3)
-     - 1 us supply ramp, then a 50 us dip of AVDD to 3 V
+   * - Z
+     - ``signoff sim signoff/cravix.toml zout --corner tt,ss_cold,ff_hot``
+     - VRESET's output impedance from 1 Hz to 100 kHz at 0 mA, each corner's own temperature and supply
 
 5. Electrical characteristics
 -----------------------------
@@ -381,9 +380,8 @@ every corner, 0 and 70 C, 4.75 and 5.25 V). Its bounds are the design's own.
      - at least 45 deg
      - ff_hot, 0 C, 5.25 V
 
-The short-circuit current lies between 5.9 and 8.0 mA over the corners. The limit acts on forward
-current only. When AVDD dips below VCC, current flows back into the supply through the pass device's
-drain junction (section 8).
+The limit acts on forward current only. When AVDD dips below an output, the dip sense turns the pass
+device off and moves its n-well to the output, so almost nothing flows back into the supply (section 8).
 
 7. Typical curves
 -----------------
@@ -432,31 +430,37 @@ IB0 and IB1 are 30.71 uA with the pin at 2.5 V and change by 0.051% from 0.6 to 
 8. Start-up and supply transients
 ---------------------------------
 
-With no bias the error amplifiers hold both pass gates at AVDD, so neither regulated output rises ahead
-of its reference. The reference generator has its own start-up, which releases once the loops run.
-After a 1 us and after a 1 ms supply ramp, all five outputs are in their windows 1 ms after the ramp
-ends and 100 us after each edge of the 0 to 1 mA load step, at every corner, at 0 and 70 C and at 4.75 and 5.25 V (run S,
-rows function and startup). The vr filters set how quickly VRESET and VCC settle, because the reference
-charges 50 pF through 2 MOhm.
+With no bias the error amplifiers hold every pass gate at AVDD, so no regulated output rises ahead of
+its reference. The reference generator has its own start-up: while the reference is off it pulls the gate
+lines pb and pbc down, each through 1 MOhm, so the pull never exceeds about 5 uA, and it lets go once
+amplifier P carries current, which is a copy of the reference's own current. After a 1 us and after a
+1 ms supply ramp, all seven outputs are in their windows 1 ms after the ramp ends and 100 us after each
+edge of the 0 to 1 mA load step, at every corner, at 0 and 70 C and at 4.75 and 5.25 V (run S, rows
+function, function_all and startup). The vr filters set how quickly the regulated outputs settle,
+because the reference charges 50 pF through 2 MOhm.
 
-The supply bench (run P) shows three effects during supply transients that no row judges. The table
-below lists them.
+The rows below are the design's own (run S, every corner, 0 and 70 C). The powerup bench ramps AVDD from
+0 V to the corner's supply in 1 us, 100 us or 20 ms, straight or pausing 1 ms at 3.0, 3.5, 4.0 or 4.5 V.
+The dip bench drops AVDD in 1 us to 0 V (a hot-unplugged cable) or to 3 V for 100 us. The linestep bench
+steps AVDD between 4.75 and 5.25 V in 1 us.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 44 18 18 20
 
-   * - event
-     - behaviour
-   * - 1 us supply ramp
-     - VREF rises to 2.58-3.75 V and is back within 10% of nominal after 18-33 us, because the start-up
-       pulls pb hard before the loops take over. VREF feeds gates only.
-   * - 1 us supply ramp
-     - IB0 draws up to 111-222 uA for the same reason.
-   * - 50 us dip of AVDD to 3 V
-     - VCC follows AVDD down to 3.005 V and 33-40 mA flow back into the supply through the pass device's
-       drain junction. VRESET stays within 2.4 mV, and both outputs are back within 0.2 mV 1 ms after
-       the dip.
+   * - figure
+     - worst
+     - bound
+     - where
+@ROWS8@
+
+In a dip each pass device's n-well moves from AVDD to the output and the pass gate is held at the well,
+so no junction beside the pass devices conducts and the pass devices stay off. The current back into
+AVDD flows only during the 1 us falling edge: it is the displacement current of the capacitance on AVDD,
+and once AVDD is down, only the well resistors (1 MOhm each) pass current, about 4 uA a regulator. pb
+and pbc carry 20 pF and 5 pF to AVDD, so they ride a supply step; VREF carries 200 pF to VEE beside R3
+(a 25 us pole), the sinks' gates are fed through 1 MOhm and their cascode gate ncb carries 40 pF, so
+what is left on pb for a few us is averaged.
 
 9. Mismatch and the reference paper
 -----------------------------------

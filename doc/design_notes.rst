@@ -266,9 +266,83 @@ was cut to one unit (1.1 uA from a W=1.2 L=10 sink in bias_mirror), mirrored 1:4
 the cascode line, in all four amplifiers alike. That saves about 4 uA an amplifier, 16 uA in all, which
 is more than the shared reference would, and it keeps one reference a regulator, so a fault or a short
 on one output cannot pull another. The amplifier's tail, folding and output currents are unchanged, so
-its gain, bandwidth and noise stay as they were. The whole IP draws 130.7 uA at tt
+its gain, bandwidth and noise stay as they were. The whole IP drew 130.7 uA at tt
 (``signoff sim signoff/cravix.toml iq --corner tt``, schematic with the reference core extracted,
-2026-12-24), against the budget of 140 uA.
+2026-12-24). The dip senses (1 uA a regulator, section 1.13) and nsp's own branch (0.5 uA, section
+1.14) then took it to 136.2 uA (``signoff run signoff/cravix.toml``, row iq, the same day), against the
+budget of 140 uA.
+
+1.12 Start-up (review S1)
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up in iref_gen pulls pb and pbc down while the reference is off, and lets go once amplifier P
+carries current: its load n3p is fed from a pa copy, so the release senses the reference's own current.
+The pull used to be a W=0.42 L=10 NMOS with det (about AVDD) on its gate, so its current grew with AVDD
+and it held pb down hard until the loops had taken over (failure 23). Each pull now runs through
+1 MOhm of res_high_po (4 x 250 kOhm) in its source, so it can never sink more than about 5 uA, however
+high AVDD and det are. The pb diode then carries the loops' current plus at most that bound until the
+release, and the release comes before the loops reach their own current. With 0.75 and 1.25 MOhm VREF was in its window
+156 and 224 us after a 1 us ramp at ss_cold, 0 C, with no overshoot (powerup deck run by hand on the
+schematic, with pb's capacitor at 100 pF as it then was); 1 MOhm lies between. 10 MOhm did not start within 1 ms (failure 24).
+
+The rows vref_powerup_peak, ib0_powerup_peak and ib1_powerup_peak read the powerup bench: the highest
+VREF, IB0 and IB1 at any instant of a ramp from 0 V to the corner's supply in 1 us, 100 us or 20 ms,
+straight or pausing 1 ms at 3.0, 3.5, 4.0 or 4.5 V and then going on at the same slope, at 0 and 70 C.
+powerup_up asks for all seven outputs in their windows 1 ms after the supply arrives. VREF now peaks at
+@PU_VREF@ and IB0 at @PU_IB0@ (@PU_RUN@).
+
+1.13 Pass-device wells in a supply dip (review S2)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each pass device sits in an n-well of its own. A dip sense in every regulator (gen_regulators.py) moves
+that well from AVDD to the output while AVDD is below the output, and holds the pass gate at the well:
+
+- shifted is AVDD less one PMOS threshold: a W=2 diode from AVDD fed by 4 MOhm (1 uA, the sense's only
+  standing current).
+- Mcut has its gate on shifted and its source on the output, so it conducts, and lifts cut against
+  1 MOhm to VEE, only when the output is a threshold above shifted, that is, above AVDD. A minimum
+  inverter on AVDD makes bar from cut.
+- Mwell_avdd (gate cut) ties the well to AVDD in normal use; Mwell_out (gate bar) ties it to the output in
+  a dip. 2 pF from AVDD to the well lifts it with AVDD on a rising edge before cut falls.
+- 1 MOhm from the well to AVDD gives the well a DC path, so the operating point converges (failure 30);
+  it carries no current in use and about 4 uA from the output in a dip.
+- Mswitch (gate cut) passes the amplifier's output to the pass gate in normal use; Mhold (gate bar) ties
+  the pass gate to the well in a dip, so the pass device is off with VSG = 0 whichever side is higher.
+
+In normal use the sense adds 1 uA a regulator and nothing sits in the regulation loop but Mswitch, a few
+kOhm in series with the pass gate, whose pole lies far above crossover (vreset_pm, vcc_pm, vdd_pm and
+vccc_pm keep their margins). The dip bench ramps AVDD up in 1 us, lets it settle, then drops it in 1 us
+to 0 V or to 3 V for 100 us and brings it back in 1 us, at 0 and 70 C. It prints the largest forward
+bias of every p+ node in each pass device's well against that well (AVDD, the output, the pass gate, the
+amplifier's output and cut), the largest current back into the AVDD source, and the outputs 1 ms after
+AVDD returns. The rows of the project's own: at most 0.3 V of forward bias (dip_junction), at most 1 mA
+back into AVDD (dip_reverse) and seven outputs back (dip_back). Before the sense, AVDD at 0 V for 100 us
+sent 256 mA back through the pass devices' drain junctions with 3.48 V across them (dip bench, first
+run). Now the forward bias is at most @DIP_J@ and the reverse current at most @DIP_R@ (@DIP_RUN@). That
+peak lasts only the 1 us falling edge: it is the displacement current of the on-chip capacitance on
+AVDD (pb's 20 pF and the 2 pF well capacitors among it). Once AVDD was down, about 0.01 mA flowed before
+the well resistors of failure 30 were added; they add about 4 uA a regulator.
+
+1.14 Supply steps on the gate lines (review S4)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pb and pbc had only wire capacitance to VEE, so a 1 us step of AVDD left pb behind AVDD and every copy
+carried more current until the loops caught up: VREF moved 5.3 mV and IB0 1.4% (Design review of the
+Cravix plan, S4). pb now has 20 pF of MIM to AVDD and pbc 5 pF, so both ride the step. What is left on pb
+for a few us is averaged before it reaches an output: VREF carries 200 pF of MIM to VEE beside R3
+(125 kOhm, a 25 us pole); the sinks' gate line nbf is fed from the diode nb through 1 MOhm, which with
+the sinks' own gate capacitance (about 25 pF, estimated) makes a similar pole; and ncb carries 40 pF to
+VEE, fed through 100 kOhm so that it cannot empty into AVDD through xpb1's drain in a dip. None of these
+carries DC current, so none moves a value. 100 pF on pb alone did the same for VREF, but it sent current
+back into AVDD in a dip (failure 29).
+
+The linestep bench steps AVDD from 4.75 to 5.25 V in 1 us and back 200 us later, at 0 and 70 C, and
+prints the largest move of VREF, IB0 and IB1 after each edge. Rows of the project's own: VREF within
+1 mV (vref_step), IB0 and IB1 within 0.5% (ib0_step, ib1_step); @LS@ (@LS_RUN@).
+
+The bias branch of the sinks was split at the same time (failure 25): ncb comes from one P_U into its
+diode alone, and nsp from a tenth of a P_U into two diodes of its own, so ncb holds its value down to an
+AVDD of 3 V and a fast supply edge no longer moves the sinks' cascode gate.
 
 2. Design failures
 ------------------
@@ -471,23 +545,115 @@ because the kit's narrow-width effect raises the threshold at W=1. Each amplifie
 input offset moved, and VRESET fell 6.7 mV and VCC 10.4 mV (dc bench, tt, schematic). At W=1.2 the sinks
 give 1.1 uA and VRESET is back at 2.717 V.
 
+2.23 Start-up pull with no bound (review S1)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up pull on pb was a W=0.42 L=10 NMOS with det, about AVDD, on its gate, so its current grew
+with the square of AVDD less a threshold, and it held until n3p conducted. Through a 1 us ramp VREF reached 2.09 V and IB0 129 uA at ss_cold, 0 C
+(powerup bench, schematic, with pb's new 100 pF to AVDD already in), and a 100 us ramp pausing at 4.5 V
+gave 2.155 V and 101.6 uA (Design review of the Cravix plan, S1). Fix: 1 MOhm in the source of each
+pull (section 1.12).
+
+2.24 Start-up too slow with 10 MOhm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bound tried was 10 MOhm (about 0.4 uA). The pull then needs about 250 us to take pb's 100 pF (as it then was)
+down by a volt, and the loops barely run on what is left: 1 ms after a 1 us ramp VREF was 0.061 V at
+ss_cold, 0 C. 2.5 MOhm started in 361 us and 1.25 MOhm in 224 us, neither with a kick; 1 MOhm was kept
+for margin at the 1 ms deadline of the rows startup and powerup_up (powerup deck run by hand, schematic).
+
+2.25 IB0 lifted by a step after a pause at 3.0 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the start-up bounded, ib0_powerup_peak still failed at ff_hot and tt: 45.1 uA against 37.5 at
+ff_hot, where IB0 settles at 35.9 uA, after a 1 us ramp that pauses at 3.0 V and then rises to 5.25 V in
+0.45 us. The reference was settled at 3.0 V (det low, its copy current 2% from final). ncb, the sinks'
+cascode gate, sat under nsp in one diode stack fed by one P_U. At 3.0 V that P_U ran out of headroom,
+ncb fell from 1.28 to 1.11 V and the sink devices ran at 0.17 V of VDS, at the edge of triode, where
+their drain-gate capacitance is large. The fast edge lifted ncb and the sinks' drains, and that charge
+lifted nb by 17 mV for about 2 us. 100 pF on nb gave 41.7 uA, and 50 pF more on ncb 39.4 uA. Fix: ncb
+from its own P_U into its diode alone, nsp from a tenth of a P_U into two diodes of its own (0.5 uA
+more); ncb then holds 1.28 V at 3.0 V and the peak is 36.5 uA (the same run, schematic).
+
+2.26 Forward bias on the rising edge through a shift capacitor (review S2)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first dip sense had 1 pF from AVDD to shifted, to make shifted follow a falling AVDD at once. On
+the rising edge at the end of a dip it lifted shifted with AVDD, so cut fell while AVDD was still below the
+output, Mwell_avdd tied the well to AVDD, and the output-to-well junction was forward-biased by 0.49 V
+(dip bench, tt, schematic). Without the capacitor shifted follows AVDD through its own diode, the
+2 pF from AVDD to the well carries the well up on the edge, and the largest forward bias was 0.146 V.
+
+2.27 False operating point in the dc bench, again
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the dip sense in and the start-up not yet bounded, sample 22 of the mismatch rows at ss_cold, 1 mA,
+failed gmin and source stepping, and ngspice's transient fallback stopped at VREF 2.88 V, IB0 129 uA and
+VRESET -0.59 V: the start-up engaged at full strength with the regulators not yet up. The rows
+vreset_mismatch_corners to vccc_mismatch_corners failed at ss_cold on that sample. With the pull bounded
+(section 1.12) the same sample converges by true gmin stepping at VRESET 2.7055 V (schematic). The bench
+was not changed.
+
+2.28 CI on a fresh machine
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On a fresh machine .ci/run failed before sign-off: tests/test_plots.py imports matplotlib, which CI did
+not install (5 pytest failures stopped make check), and where python3 is Debian's own, pip refused to
+install anything outside a virtual environment. Fix: requirements.txt pins every package that the
+scripts and tests import, with what they pull in; make venv puts them into build/venv, which the Makefile
+puts first on PATH for every recipe; .ci/run installs python3-venv from Debian when the venv module is
+missing and runs make venv with a throw-away HOME. CI was run on a clean clone as CI runs it (empty
+HOME) and under env -i with an empty HOME, CI=true and PATH of the system's bin and sbin folders only
+(README, section 2).
+
+2.29 Current back into AVDD through the decoupling capacitors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first S4 fix put 100 pF from pb to AVDD (and 100 pF from VREF to VEE), which took VREF's excursion
+on a supply step from 2.1 to 0.8 mV at tt; doubling pb's capacitor instead gave 1.4 mV, and a cascode on
+the n6 devices 1.7 mV (linestep bench, tt, schematic). With the dip sense in as well, dip_reverse failed
+at every corner with AVDD dipping to 0 V: 1.00 to 1.18 mA against 1 mA (``signoff run
+signoff/cravix.toml``, 2026-12-24). Once AVDD falls below pb's diode voltage, pb sits at the clamp of its
+n6 drains to the substrate and the capacitor passes C dV/dt, 100 pF at 5 V/us or 0.5 mA, from VEE into
+AVDD. With 30 pF the current was 0.81 mA (ss_cold, 70 C), but VREF then moved 1.02 mV and IB0 0.78% on
+the step (tt). 200 pF on VREF brought VREF to 0.63 mV; 1 MOhm into the sinks' gates brought IB0 to
+0.52% (4 MOhm: 0.51%), and 20 pF on ncb and on nsp to 0.39%, but those two capacitors emptied into AVDD
+through the drains of xpb1 and xpb2 and the dip current rose to 1.01 mA (ss_cold, 70 C); 40 pF on ncb
+gave 0.96 mA. With 100 kOhm between xpb1's drain and ncb, 40 pF on ncb, nsp back at 1.8 pF (20 pF there
+made IB0 overshoot to 41.8 uA at power-up at ff_hot, since its 0.5 uA needs about 100 us to charge it)
+and pb at 20 pF, the dip current was 0.75 mA and IB0 moved 0.39% at ss_cold (dip, linestep and powerup
+benches, schematic).
+
+2.30 Operating points with a floating pass-device well
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the dip sense in, the pass device's n-well was reached only through the channels of Mwell_avdd and
+Mwell_out. From ngspice's starting point all their gates sit at 0 V and the well floats, so gmin and
+source stepping failed more often. The short bench then fell back on ngspice's transient operating point
+at some points of its sweeps and printed vreset_droop as -0.0016 mA (ss_cold, 0 C, 4.75 V) and
+vccc_droop as 1.26 mA (ff_hot, 0 C, 4.75 V), and in the planted fault vreset_diode_body one dc run (tt,
+1 mA, 0 C, 5.25 V) found no operating point at all, so the fault went uncaught (``signoff run
+signoff/cravix.toml``, 2026-12-24). Fix: 1 MOhm of res_high_po from each well to AVDD. It carries no
+current in use (the well is at AVDD) and about 4 uA from the output in a dip. With it the same short run
+converged with no fallback (vreset_droop 4.26 mA) and the fault's run found VRESET at 3.21 V (runs by
+hand on the benches' decks, with an ideal 10 MOhm; the committed circuit is covered by run S).
+
 3. Seen and not acted on
 ------------------------
 
-Each case below was run with the supply bench (benches/supply.sp: a 1 us ramp, then a 50 us dip of AVDD to
-3 V), ``signoff sim signoff/cravix.toml supply --corner tt,ss_cold,ff_hot --at temp=0,70`` on
-2026-12-24, reference core extracted. No row judges them.
-
-- During a 1 us ramp VREF rises to 2.58-3.75 V and is back inside 10% of nominal after 18-33 us. The
-  start-up pulls pb hard before the loops take over, and the VREF copy charges its 10 pF through R3.
-  VREF feeds gates only.
-- IB0 draws up to 111-222 uA (3.7 to 7.4 times its current) in the same ramp, for the same reason.
-- In the dip VCC follows AVDD down to 3.005 V and pushes 33-40 mA back into the supply through the pass
-  device's drain junction. The current limit acts on forward current only. VRESET stays within 2.4 mV,
-  and both outputs are back within 0.2 mV 1 ms after the dip.
+- VRESET's output impedance is high at light load (Design review of the Cravix plan, S3). At 0 mA it
+  is 319 Ohm at 10 Hz at tt, 483 Ohm at ss_cold and 264 Ohm at ff_hot, and 313, 463 and 261 Ohm at
+  1 kHz (``signoff sim signoff/cravix.toml zout --corner tt,ss_cold,ff_hot``, 2026-12-24, schematic
+  with the reference core extracted). Most of the load regulation (7-8 mV from 0 to 1 mA) is spent in
+  the first tens of uA, where the pass device's gm is small. Raising the error amplifier's gain is the
+  remedy, and it stays with the goal of 1 mV/mA.
 - IREF's supply sensitivity at 1 kHz passes the architecture's 0.1 %/V budget at sf and fs with high
   passives, 70 C, 5.25 V (Cravix crossings record). The row vreset_psrr, which the budget serves, is met
   at every crossing.
+
+The cases that the supply bench showed here before (VREF and IB0 through a 1 us ramp, VCC's current
+back into AVDD in a dip) are closed by sections 1.12 and 1.13, and that bench was retired: the powerup,
+dip and linestep benches judge the same events with rows.
 
 VRESET drift (the stretch row vreset_drift, 82-92 ppm/C against 50) was looked at once more with
 ``signoff sim signoff/cravix.toml drift --corner tt,ss_cold,ff_hot`` on 2026-12-24 (reference core

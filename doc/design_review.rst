@@ -5,9 +5,11 @@ Cravix design review record
 --------
 
 The plan was reviewed before any circuit existed (Design review of the Cravix plan, findings R1-R9), a
-second reading of the plan against the specification found case C1, and a review of the first landed
-circuit found N1-N4 (Design review of the Cravix plan, Review of the first landed circuit). Each finding is
-listed below with its severity, the fix or the reason for none, and the row or run that covers it.
+second reading of the plan against the specification found case C1, a review of the first landed
+circuit found N1-N4 (Design review of the Cravix plan, Review of the first landed circuit), and a second
+review of the landed circuit found S1-S4 (same document, Second review of the landed circuit). CI1 is
+the fault that stopped CI on a fresh machine. Each finding is listed below with its severity, the fix or
+the reason for none, and the row or run that covers it.
 Severity is blocking (a binding row fails or an output does not come up), serious (a row fails at some
 corner or condition, or the part can be damaged in use) or minor.
 
@@ -101,14 +103,47 @@ and every other block as schematic, and their figures are in the README's result
      - minor
      - comment gives VRESET's own (about 2 V)
      - reading of blocks/reg_vreset.spice
+   * - S1
+     - the start-up pull on pb had about AVDD of gate drive and let go only once n3p conducted: VREF
+       2.155 V and IB0 101.6 uA through a 100 us ramp pausing at 4.5 V at ss_cold
+     - serious
+     - 1 MOhm in the source of each pull (at most about 5 uA), still released by amplifier P's load, a
+       copy of I_A; ncb on its own branch so a fast edge after a pause at 3.0 V leaves the sinks alone
+     - rows vref_powerup_peak, ib0_powerup_peak, ib1_powerup_peak, powerup_up (powerup bench: 1 us,
+       100 us and 20 ms ramps, pauses at 3.0-4.5 V, 0/70 C, every corner); rows startup, function_all
+   * - S2
+     - AVDD dipping below the outputs forward-biased each pass device's drain-to-well junction: 232-256 mA
+       back into AVDD with AVDD at 0 V
+     - serious
+     - in every regulator a dip sense (1 uA) puts the pass device's n-well on the higher of AVDD and the
+       output and holds the pass gate at the well while AVDD is below the output; 1 MOhm from the well to
+       AVDD gives it a DC path
+     - rows dip_junction, dip_reverse, dip_back (dip bench: AVDD to 0 V and to 3 V for 100 us, 0/70 C,
+       every corner); every regulator row still met
+   * - S3
+     - VRESET's output impedance at light load: 477 Ohm at 10 Hz, 0 mA, ss_cold
+     - minor
+     - none now: recorded with its run in the datasheet's load regulation line; raising the error
+       amplifier's gain is the remedy (goal of 1 mV/mA)
+     - zout bench, 319, 483 and 264 Ohm at 10 Hz and 0 mA at tt, ss_cold and ff_hot (Cravix datasheet, section 5)
+   * - S4
+     - a 1 us supply step of 0.5 V moved VREF by 5.3 mV and IB0 by 1.4%: pb and pbc had no decoupling
+     - minor
+     - 20 pF from pb and 5 pF from pbc to AVDD; 200 pF from VREF to VEE beside R3 (a 25 us pole);
+       1 MOhm into the sinks' gates and 40 pF on ncb (100 pF on pb sent 0.5 mA back into AVDD in a dip)
+     - rows vref_step, ib0_step, ib1_step (linestep bench, 0/70 C, every corner)
+   * - CI1
+     - on a fresh machine .ci/run failed before sign-off: matplotlib not installed (5 pytest failures),
+       and Debian's own python3 refused pip outside a virtual environment
+     - blocking
+     - requirements.txt pins every imported package; make venv installs them into build/venv, first on
+       PATH for every recipe; .ci/run installs python3-venv when the venv module is missing
+     - .ci/run on a clean clone with an empty HOME, and under env -i with an empty HOME, CI=true and the
+       system's bin and sbin folders as PATH (README, section 2)
 
 3. Lesser cases recorded without a fix
 --------------------------------------
 
-These were found with N1-N4 and are recorded in the Cravix design notes, section Seen and not acted on,
-with the supply bench's figures at every corner.
-
-- VREF rises to 2.58-3.75 V for 18-33 us and IB0 draws up to 3.7-7.4 times its current during a 1 us
-  supply ramp. No row judges either, and VREF feeds gates only.
-- In a 50 us dip of AVDD to 3 V, VCC discharges into AVDD through the pass device's drain junction
-  (33-40 mA peak). The current limit cannot act on reverse current.
+The cases that the first review recorded here without a fix (VREF and IB0 through a 1 us supply ramp,
+VCC's current back into AVDD in a dip to 3 V) are closed by S1 and S2. S3 is the one case recorded
+without a fix; its figures are in the Cravix design notes, section Seen and not acted on.

@@ -287,6 +287,10 @@ def whole_deck(env, points):
              f".include {os.path.join(ROOT, 'blocks', 'cravix.spice')}",
              *board_lines(),
              "xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix",
+             # starting guesses only, as in benches/dc.sp: from all-zero nodes the start-up latch and
+             # the well switches can defeat gmin and source stepping
+             ".nodeset v(vreset)=2.7 v(vcc)=4.2 v(vdd)=4.2 v(vccc)=4.2 v(vref)=0.64 v(xdut.pb)=3.3",
+             "+ v(xdut.pbc)=2.55 v(xdut.xiref.det)=0 v(xdut.xiref.run)=5",
              ".control", control_points(load_conditions(points), output_body()), ".endc", ".end", ""]
     return "\n".join(lines)
 

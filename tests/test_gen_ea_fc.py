@@ -59,7 +59,7 @@ def test_sense_device_is_1_in_800_of_each_pass_device(built):
     assert sense.nodes == ["sn", "out", "avdd", "avdd"]
     for name in ("reg_vreset", "reg_vcc"):
         reg = parse((built / f"{name}.spice").read_text())[name]
-        passes = [d for d in reg.by_model(PFET) if d.nodes[1] == "gate"]
+        passes = [d for d in reg.by_model(PFET) if d.nodes[1] == "pass_gate" and d.nodes[0] == "vout"]
         assert len(passes) == 1
         assert Fraction(sense.params["w"]) / Fraction(passes[0].params["w"]) == Fraction(1, 800)
         assert sense.params["l"] == passes[0].params["l"]

@@ -56,16 +56,28 @@ def test_filter_is_2_megohm_and_50_pf_on_vr(built, name, units, diodes, vout):
 @pytest.mark.parametrize("name, units, diodes, vout", REGULATORS)
 def test_pass_device(built, name, units, diodes, vout):
     reg = cell(built, name)
-    passes = [d for d in reg.by_model(PFET) if d.nodes[1] == "gate"]
+    passes = [d for d in reg.by_model(PFET) if d.params["w"] == "400"]
     assert len(passes) == 1
-    assert passes[0].nodes == ["vout", "gate", "avdd", "avdd"]
+    # the pass device sits in its own well and takes the amplifier's output through the gate switch
+    assert passes[0].nodes == ["vout", "pass_gate", "avdd", "well"]
     assert (passes[0].params["w"], passes[0].params["l"]) == ("400", "0.5")
+    assert reg.device("XMswitch").nodes == ["pass_gate", "cut", "gate", "well"]
+    assert reg.device("XMhold").nodes == ["pass_gate", "bar", "well", "well"]
+
+
+@pytest.mark.parametrize("name, units, diodes, vout", REGULATORS)
+def test_well_switch_follows_the_higher_of_avdd_and_the_output(built, name, units, diodes, vout):
+    reg = cell(built, name)
+    assert reg.device("XMwell_avdd").nodes == ["well", "cut", "avdd", "well"]
+    assert reg.device("XMwell_out").nodes == ["well", "bar", "vout", "well"]
+    assert reg.device("XMcut").nodes == ["cut", "shifted", "vout", "well"]
+    assert len(series_string(reg, "well", "avdd", UNIT[0], "0.35", "250", "vee")) == 4
 
 
 @pytest.mark.parametrize("name, units, diodes, vout", REGULATORS)
 def test_divider_diodes_each_have_body_on_own_source(built, name, units, diodes, vout):
     reg = cell(built, name)
-    stack = [d for d in reg.by_model(PFET) if d.nodes[1] != "gate"]
+    stack = [d for d in reg.by_model(PFET) if d.name.startswith("XD")]
     assert len(stack) == diodes
 
     node, chain = "vout", []

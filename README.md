@@ -9,28 +9,35 @@ the outputs below.
 |---|---|---|
 | VRESET | 2.70 V, low-noise pixel-reset supply | 0 to 1 mA on chip, 100 nF off chip |
 | VCC | 4.20 V, row-select supply | 0 to 1 mA on chip, 100 nF off chip |
+| VDD | 4.20 V, digital I/O supply | 0 to 1 mA on chip, 100 nF off chip |
+| VCCC | 4.20 V, output amplifiers' bulk bias | 0 to 1 mA on chip, 100 nF off chip |
 | VREF | 0.64 V (R3 x IREF) | gates only |
 | IB0, IB1 | 30 uA column sinks | column lines at 0.6 to 4.5 V |
 
 The regulators use the diode-stack technique. Each loop's reference vr = R x IREF sits on a filtered
 reservoir, and a stack of equal PMOS diodes (each in its own n-well, body on its own source) closes the
-loop, so VRESET = 2 vr and VCC = 3 vr. Each regulator limits its output current to 5.9-8.0 mA into a
-short.
+loop, so VRESET = 2 vr and VCC = VDD = VCCC = 3 vr; VDD and VCCC are copies of the VCC regulator, each
+with its own reference copy. Each regulator limits its output current into a short, and each pass
+device's n-well follows the higher of AVDD and its output, with the pass gate held off while AVDD is
+below the output, so a supply dip draws nothing back out of the reservoirs. The start-up pull of the
+reference is bounded (about 5 uA) and lets go on the reference's own current.
 
 ## 1. Block diagram
 
 ```
- ref_core <--> iref_gen -- pb, pbc (PMOS gate lines, AVDD-referred) --> bias_mirror
+ ref_core <--> iref_gen -- pb, pbc (PMOS gate lines, AVDD-referred, 20 pF and 5 pF to AVDD) --> bias_mirror
  PNP 4:4:32     two loop amplifiers (VEB/R1, PTAT),                      | one cascoded PMOS copy each:
  (1:1:8),       Kelvin sense r1s/r2s, start-up                           +- ir_reset -> reg_vreset: R0 (53 units), 2 MOhm + 50 pF filter,
- R1 74 units,                                                            |              pass PMOS, 2 diodes ------------------> VRESET
+ R1 74 units,   (1 MOhm-bounded pull)                                    |              pass PMOS, 2 diodes, dip sense ------> VRESET
  R2 4 units                                                              +- ir_vcc ---> reg_vcc: R_VCC (55 units), filter,
- (drawn)                                                                 |              pass PMOS, 3 diodes ------------------> VCC
-                                                                         +- ib_ea1/2 -> ea_fc x2 (inp = vfb, inn = vr, out = pass gate,
-                                                                         |              current limit)
-                                                                         +- VREF = R3 (25 units) x IREF ----------------------> VREF
+ (drawn)                                                                 |              pass PMOS, 3 diodes, dip sense ------> VCC
+                                                                         +- ir_vdd ---> reg_vcc (a copy) ---------------------> VDD
+                                                                         +- ir_vccc --> reg_vcc (a copy) ---------------------> VCCC
+                                                                         +- ib_ea1-4 -> ea_fc x4 (inp = vfb, inn = vr, out = pass
+                                                                         |              gate, current limit)
+                                                                         +- VREF = R3 (25 units) x IREF, 200 pF --------------> VREF
                                                                          +- IB0, IB1: 6 units each ---------------------------> IB0, IB1
- VRESET and VCC pads: 1 nH, ESR 10-100 mOhm, 100 nF off chip; load 0-1 mA on chip.
+ VRESET, VCC, VDD and VCCC pads: 1 nH, ESR 10-100 mOhm, 100 nF off chip; load 0-1 mA on chip.
 ```
 
 The design's files are listed below.
@@ -38,7 +45,7 @@ The design's files are listed below.
 | folder | content |
 |---|---|
 | blocks/ | one hand-designed SPICE subcircuit a block (ref_core, iref_gen, ea_fc, reg_vreset, reg_vcc, bias_mirror) and the top level cravix.spice; ea_fc, reg_vreset, reg_vcc and ref_core are typed out by the scripts blocks/gen_*.py beside them |
-| benches/ | plain ngspice decks, one a sign-off bench, three block benches (blk_*.sp), the core bench, the supply bench and the datasheet's curve decks (curve_*.sp); loop_top.spice and ea_fc_open.spice are typed out by gen_loop_top.py and gen_ea_fc.py; plots.py draws the datasheet's curves |
+| benches/ | plain ngspice decks, one a sign-off bench (among them powerup, dip and linestep for supply ramps, dips and steps), three block benches (blk_*.sp), the core bench, zout (VRESET's output impedance) and the datasheet's curve decks (curve_*.sp); loop_top.spice and ea_fc_open.spice are typed out by gen_loop_top.py and gen_ea_fc.py; plots.py draws the datasheet's curves |
 | layout/ | ref_core.tcl, the Magic script that draws the reference core, and plot_core.py, its picture |
 | model/ | cravix.va, the Verilog-A model of the whole IP (OpenVAF), and fit.py, which fits it from block runs, compares it with the transistors and sweeps it |
 | signoff/ | cravix.toml (the whole circuit), ref_core.toml (the drawn core), crossings.toml (the one-die budget at the crossings), sweep/crossings_sweep.toml (make crossings), the locked limits (an unchanged copy) and pending |
@@ -116,7 +123,8 @@ Tools this project needs, all on the machine: **`signoff`** (the project's sign-
 is the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means every failure is on the
 pending list, `SIGNOFF FAIL` that something failed that is not), ngspice 45 with the SKY130 kit under
 `$PDK_ROOT` (sky130A, default /opt/pdk), Magic, netgen and KLayout (the drawn core), GNU make and python3
-(the netlist scripts).
+with its venv module (the netlist scripts; `make venv` puts the pinned packages of requirements.txt,
+numpy, matplotlib and pytest among them, into build/venv, which every recipe finds first on PATH).
 
 The two set-up commands:
 
@@ -137,11 +145,14 @@ with an error that names what is allowed.
 | make crossings | the short benches at 29 crossings of process, passives, supply and temperature (outside CI, about 10 min on 8 cores) |
 | make model | the model bench at CORNER: the fit from block runs, then the model against the transistors; prints vreset_err_mv and vcc_err_mv with the model's outputs, then the fitted parameters with their units |
 | make sweep | the fit at every corner, then the model over 0-70 C in 1 C steps, 4.75/5.0/5.25 V and 0/1 mA into build/sweep/model_sweep.csv; prints each corner's VRESET and VCC range against its window (outside CI, about 1 min) |
-| make plots | the datasheet's PNGs in doc/ from the curve benches at tt, PLOT_SAMPLES (300) mismatch samples and the model sweep; prints the figure each plot shows, each checked against the figure its deck printed (installs matplotlib if missing; about 7 min) |
+| make plots | the datasheet's PNGs in doc/ from the curve benches at tt, PLOT_SAMPLES (300) mismatch samples and the model sweep; prints the figure each plot shows, each checked against the figure its deck printed (matplotlib from build/venv; about 7 min) |
+| make venv | build/venv with the pinned packages of requirements.txt (the tests, plots and model targets call it) |
 | make test | pytest of every Python script; prints the count of cases passed |
 | make check | make test, then signoff run on every configuration in signoff/ |
 
 While designing, one bench at one corner: `signoff sim signoff/cravix.toml BENCH --corner tt`.
 
-CI (`.ci/run`) installs what it uses (pytest and numpy among them), prints `signoff/pending`, and runs
-`make check`.
+CI (`.ci/run`) installs what it uses: make, awk and python3 with its venv module from Debian where they
+are missing, then the pinned Python packages into build/venv (`make venv`, with a throw-away HOME); it
+prints `signoff/pending` and runs `make check`. It needs nothing from HOME and runs with only the
+system's bin and sbin folders on PATH.
