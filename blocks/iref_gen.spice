@@ -93,7 +93,7 @@ xu2 pb pbc u1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 
 * Start-up
 * ------------------------------------------------------------------------------------------------
 * While off, pb sits at AVDD and run low, so ps lifts det and s1, s2 pull pb and pbc down. Each pull runs
-* through 1 MOhm, so it can never sink more than about 5 uA, however high AVDD and det are: the pull
+* through 2 MOhm, so it can never sink more than about 2.5 uA, however high AVDD and det are: the pull
 * starts the loops without overdriving pb. Once amplifier P carries current (its load n3p is a copy of
 * I_A, the reference's own current), nd pulls det low, pr lifts run and ps turns off, so nothing flows
 * here while running.
@@ -102,15 +102,23 @@ xnd det n3p vee vee sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xpr run pb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls run to AVDD once pb is down
 xnr run det vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds run low while det is high
 xs1 pb det s1 vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up switch on pb; its current is set by rs1
-xrs1a s1 s1_1 vee sky130_fd_pr__res_high_po w=0.35 l=250 $ 4 x 250 kOhm: at most about 5 uA on pb; 0.75-1.25 MOhm gave no kick and VREF in its window 0.16-0.22 ms after a 1 us ramp at ss_cold
+xrs1a s1 s1_1 vee sky130_fd_pr__res_high_po w=0.35 l=250 $ 8 x 250 kOhm: at most about 2.5 uA on pb; 1 MOhm let IB0 reach 45.8 uA at ss_cold, 0 C, through a 1 us ramp
 xrs1b s1_1 s1_2 vee sky130_fd_pr__res_high_po w=0.35 l=250
 xrs1c s1_2 s1_3 vee sky130_fd_pr__res_high_po w=0.35 l=250
-xrs1d s1_3 vee vee sky130_fd_pr__res_high_po w=0.35 l=250
+xrs1d s1_3 s1_4 vee sky130_fd_pr__res_high_po w=0.35 l=250
+xrs1e s1_4 s1_5 vee sky130_fd_pr__res_high_po w=0.35 l=250
+xrs1f s1_5 s1_6 vee sky130_fd_pr__res_high_po w=0.35 l=250
+xrs1g s1_6 s1_7 vee sky130_fd_pr__res_high_po w=0.35 l=250
+xrs1h s1_7 vee vee sky130_fd_pr__res_high_po w=0.35 l=250
 xs2 pbc det s2 vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up switch on pbc: cascodes conduct first
-xrs2a s2 s2_1 vee sky130_fd_pr__res_high_po w=0.35 l=250 $ 4 x 250 kOhm: the same bound on pbc
+xrs2a s2 s2_1 vee sky130_fd_pr__res_high_po w=0.35 l=250 $ 8 x 250 kOhm: the same bound on pbc
 xrs2b s2_1 s2_2 vee sky130_fd_pr__res_high_po w=0.35 l=250
 xrs2c s2_2 s2_3 vee sky130_fd_pr__res_high_po w=0.35 l=250
-xrs2d s2_3 vee vee sky130_fd_pr__res_high_po w=0.35 l=250
+xrs2d s2_3 s2_4 vee sky130_fd_pr__res_high_po w=0.35 l=250
+xrs2e s2_4 s2_5 vee sky130_fd_pr__res_high_po w=0.35 l=250
+xrs2f s2_5 s2_6 vee sky130_fd_pr__res_high_po w=0.35 l=250
+xrs2g s2_6 s2_7 vee sky130_fd_pr__res_high_po w=0.35 l=250
+xrs2h s2_7 vee vee sky130_fd_pr__res_high_po w=0.35 l=250
 xcdet det avdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: det follows the AVDD ramp
 xcrun run vee sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: run held low through the ramp
 

@@ -134,7 +134,7 @@ temperature, load and ESR at each corner.
 4. Runs behind the figures
 --------------------------
 
-Every figure below names one of the runs in this table. All were made on 2026-12-24 with ngspice 45 and
+Every figure below names one of the runs in this table. All were made on 2026-12-25 with ngspice 45 and
 the SKY130 kit. In every run the reference core is extracted from its layout (capacitance only) and every
 other block is the schematic. No figure in sections 5 to 9 comes from the model.
 
@@ -148,9 +148,6 @@ other block is the schematic. No figure in sections 5 to 9 comes from the model.
    * - S
      - ``make check`` (``signoff run`` of the three configurations in signoff/)
      - every row at tt, ss_cold and ff_hot with its own sweep, and the mismatch rows with 30 fixed-seed samples
-   * - X
-     - ``make crossings`` (Cravix crossings record, section 2)
-     - 29 crossings of process, passives, supply and temperature, 30 samples each
    * - C
      - ``make plots``: ``signoff sim signoff/cravix.toml BENCH --corner tt -j 2`` for the benches
        curve_noise, curve_loop and curve_psrr (``--at iload=0,0.001``), curve_step and curve_ib
@@ -187,36 +184,44 @@ where the row is the project's.
      - run
    * - VRESET
      - 4.75-5.25 V, 0-70 C, 0-1 mA
-     - 2.6888
-     - 2.7162
-     - 2.7237
+     - 2.6920
+     - 2.7175
+     - 2.7234
      - 2.619-2.781
      - V
      - S, M
-   * - VCC
+   * - VCC, VDD, VCCC
      - 4.75-5.25 V, 0-70 C, 0-1 mA
-     - 4.1841
-     - 4.2262
-     - 4.2381
+     - 4.1889
+     - 4.2283
+     - 4.2375
      - 4.074-4.326
      - V
      - S, M
    * - VRESET load regulation
      - tt, 0 to 1 mA, 27 C, 4.75/5.25 V
-     - 7.3
+     - 7.1
      -
-     - 7.4
+     - 7.2
      -
      - mV
      - M
    * - VCC load regulation
      - tt, 0 to 1 mA, 27 C, 4.75/5.25 V
-     - 10.8
+     - 10.3
      -
-     - 11.0
+     - 10.6
      -
      - mV
      - M
+   * - VRESET output impedance
+     - 0 mA, 10 Hz, each corner
+     - 265
+     - 320
+     - 486
+     -
+     - Ohm
+     - Z
    * - VRESET line regulation
      - tt, 4.75 to 5.25 V, 27 C
      -
@@ -227,40 +232,40 @@ where the row is the project's.
      - M
    * - VRESET drift (box)
      - 0-70 C, no load
-     - 82.1
+     - 82.8
      -
-     - 91.9
+     - 93.6
      - 50 (stretch, missed)
      - ppm/C
      - S
    * - VRESET noise
      - 10 Hz-100 kHz, tt, 0/27/70 C, 0/1 mA
-     - 62.1
-     - 63.9
+     - 62.3
+     - 64.1
      - 76.8
      - 200 (stretch 100)
      - uVrms
      - S
    * - VRESET supply rejection
      - 1 kHz, 0/1 mA, 0/70 C, 4.75/5.25 V
-     - 54.2
-     - 57.4
-     - 58.2
+     - 53.1
+     - 55.9
+     - 56.6
      - at least 45
      - dB
      - S, C
    * - VRESET phase margin
      - 0/1 mA, ESR 10/100 mOhm, 0/70 C, 4.75/5.25 V
-     - 53.4
-     - 58.8 (1 mA)
+     - 53.5
+     - 57.8 (1 mA)
      - 90.0
      - at least 45
      - deg
      - S, C
-   * - VCC phase margin
+   * - VCC, VDD, VCCC phase margin
      - same
-     - 63.0
-     - 68.4 (1 mA)
+     - 63.1
+     - 67.6 (1 mA)
      - 90.0
      - at least 45
      - deg
@@ -269,7 +274,7 @@ where the row is the project's.
      - each loop, 0/70 C, 4.75/5.25 V
      - 56.0
      -
-     - 69.2
+     - 69.6
      - at least 45
      - deg
      - S
@@ -291,24 +296,24 @@ where the row is the project's.
      - S
    * - IB0, IB1 change
      - pin 0.6 to 4.5 V, 0/70 C, 4.75/5.25 V
-     - 0.048
+     - 0.050
      - 0.051
-     - 0.060
+     - 0.055
      - at most 2
      - %
      - S, C
    * - quiescent current
      - tt, no load, IB0 and IB1 excluded
      -
-     - 96.1
+     - 135.9
      -
-     - at most 150
+     - at most 150 (budget 140)
      - uA
      - S
    * - VRESET sigma, mismatch
      - tt, 0 mA
      -
-     - 12.8
+     - 13.2
      -
      - reported
      - mV
@@ -316,7 +321,15 @@ where the row is the project's.
    * - VCC sigma, mismatch
      - tt, 0 mA
      -
-     - 20.3
+     - 20.8
+     -
+     - reported
+     - mV
+     - M
+   * - VDD, VCCC sigma, mismatch
+     - tt, 0 mA
+     -
+     - 21.1, 20.9
      -
      - reported
      - mV
@@ -330,14 +343,19 @@ where the row is the project's.
      - um2
      - S
 
-The typical noise is the deck's own integral at 0 mA (63.9 uVrms, 73.3 uVrms at 1 mA). Load regulation
+The typical noise is the deck's own integral at 0 mA (64.1 uVrms, 73.3 uVrms at 1 mA). Load regulation
 is the change of the dc operating point from 0 to 1 mA. It is set by the pass gate's swing from a few
 uA to 1 mA divided by the error amplifier's gain (about 40 dB), so VCC, with three diodes, moves about
-1.5 times as far as VRESET.
+1.5 times as far as VRESET. Most of it is spent in the first tens of uA, where the pass device's gm is
+small: VRESET's output impedance at 10 Hz with no load is 320 Ohm at tt, 486 Ohm at ss_cold and 265 Ohm
+at ff_hot, and 315, 465 and 262 Ohm at 1 kHz (run Z; Design review of the Cravix plan, S3). VDD and VCCC
+are the VCC design and share its figures.
 
-The one-die accuracy (worst corner error plus 3 sigma of mismatch) is 57.7 mV for VRESET and 91.7 mV for
-VCC against 81 mV and 126 mV (run S). Over the 29 crossings, mean - 3 sigma stays at or above 2.6396 V
-and 4.1057 V (run X, sf with high passives, 0 C, 4.75 V, 1 mA).
+The one-die accuracy (worst corner error plus 3 sigma of mismatch) is 62.0 mV for VRESET and 91.8, 97.1
+and 95.0 mV for VCC, VDD and VCCC against 81 mV and 126 mV (run S). Over the 17 crossings that
+crossings.toml judges, mean - 3 sigma stays at or above 2.6375 V for VRESET and 4.1038 V for the 4.2 V
+outputs (VDD at sf with high passives, 0 C, 4.75 V, 1 mA), and the worst crossing error plus 3 sigma is
+67.4 mV for VRESET and 104.8 mV for VDD (run S, crossings.toml).
 
 6. Output short circuit and current limit
 -----------------------------------------
@@ -356,29 +374,33 @@ every corner, 0 and 70 C, 4.75 and 5.25 V). Its bounds are the design's own.
      - bound
      - where
    * - current out of one pin forced to 0 V
-     - 7.99 mA
+     - 8.88 mA
      - at most 10 mA
      - ff_hot, 70 C, 5.25 V
-   * - current out of both pins forced to 0 V
-     - 15.9 mA
+   * - current out of VRESET and VCC forced to 0 V together
+     - 17.6 mA
      - at most 20 mA
-     -
+     - ff_hot, 70 C, 5.25 V
+   * - current out of all four regulated pins forced to 0 V together
+     - 35.0 mA
+     - at most 40 mA
+     - ff_hot, 70 C, 5.25 V
    * - current at 90% of nominal output
      - 3.54 mA
      - at least 3 mA
-     - VCC
+     - VCC, VDD, VCCC, tt, 0 C, 4.75 V
    * - load at which the output has fallen 1%
      - 2.98 mA
      - at least 2 mA
-     - VCC, ff_hot, 0 C
+     - VCC, VDD, VCCC, ff_hot, 0 C, 4.75 V
    * - output within 1% 400 us after a 200 us short
      - recovered
      - recovered
      - every condition
    * - phase margin of the limit loop
-     - 79.7 deg
+     - 80.1 deg
      - at least 45 deg
-     - ff_hot, 0 C, 5.25 V
+     - VCC, VDD, VCCC, ff_hot, 0 C, 5.25 V
 
 The limit acts on forward current only. When AVDD dips below an output, the dip sense turns the pass
 device off and moves its n-well to the output, so almost nothing flows back into the supply (section 8).
@@ -388,41 +410,37 @@ device off and moves its n-well to the output, so almost nothing flows back into
 
 The curves below are from run C at tt, 27 C and 5.0 V, with ESR 10 mOhm, on transistors with the
 reference core extracted. Each plot names its command and date in its footer. ``make plots`` remakes
-them, and benches/plots.py cross-checks each curve against the figure that its deck printed.
+them, and benches/plots.py cross-checks each curve against the figure that its deck printed. The figures
+in this section are those that plots.py printed for the curves.
 
-The VRESET noise density falls from 5.6 uV/rtHz at 10 Hz to 1.1 uV/rtHz at 1 kHz, where the vr filter
-(about 1.6 kHz) takes over. At 100 kHz the density is 4 nV/rtHz with no load and 80 nV/rtHz at 1 mA,
-because the loop's crossover rises from 4.7 kHz to 639 kHz and the reservoir no longer filters the
-output above 4.7 kHz. The integrals from 10 Hz to 100 kHz are 64.0 uVrms at 0 mA and 73.4 uVrms at
-1 mA.
+The VRESET noise falls with frequency until the vr filter (about 1.6 kHz) takes over; above the loop's
+crossover the reservoir no longer filters the output. The integrals from 10 Hz to 100 kHz are 64.2 uVrms
+at 0 mA and 73.4 uVrms at 1 mA.
 
 .. image:: noise_vreset.png
    :width: 100%
 
-Both regulator loops cross over at 4.7 kHz (VRESET) and 4.1 kHz (VCC) with about 90 deg at no load, where
-the pass device's gm is small. At 1 mA they cross at 639 kHz with 58.8 deg (VRESET) and 419 kHz with
-68.4 deg (VCC). The loop gain at 10 Hz is 48.1 dB and 47.6 dB at 0 mA, and 66.3 dB and 58.0 dB at 1 mA.
+Both regulator loops cross over at 4.94 kHz (VRESET) and 4.25 kHz (VCC) with 89.9 deg at no load, where
+the pass device's gm is small. At 1 mA they cross at 658 kHz with 57.8 deg (VRESET) and 434 kHz with
+67.6 deg (VCC). VDD and VCCC are the VCC design.
 
 .. image:: loop_gain.png
    :width: 100%
 
-When both loads step from 0 to 1 mA with 1 us edges, VRESET dips by 7.73 mV and settles 7.38 mV lower,
-and VCC dips by 10.96 mV and settles 10.85 mV lower, so the step is almost all load regulation. When the
-loads are removed, the outputs return to within 10% of the change in 23 us (VRESET) and 28 us (VCC)
-without overshoot. The tran bench gives a dip of 7.67 mV for VRESET at tt (run T).
+When the loads step from 0 to 1 mA with 1 us edges, VRESET dips by 7.47 mV and settles 7.11 mV lower,
+and VCC dips by 10.58 mV and settles 10.45 mV lower, so the step is almost all load regulation. When the
+loads are removed, the outputs return to within 10% of the change in 22 us (VRESET) and 27 us (VCC)
+without overshoot. The tran bench gives a dip of 7.32 mV for VRESET and 10.28 mV for VCC at tt (run T).
 
 .. image:: load_step.png
    :width: 100%
 
-VRESET supply rejection is 57.4 dB at 1 kHz with no load and 56.8 dB at 1 mA. Its least value up to
-100 kHz is 54.9 dB (2.5 kHz) with no load and 50.5 dB (100 kHz) at 1 mA. At 1 mA it falls to 37 dB at
-1 MHz, above the loop's crossover.
+VRESET supply rejection is 55.9 dB at 1 kHz with no load and 55.4 dB at 1 mA.
 
 .. image:: psrr_vreset.png
    :width: 100%
 
-IB0 and IB1 are 30.71 uA with the pin at 2.5 V and change by 0.051% from 0.6 to 4.5 V. The sink falls
-0.5% below its value at 2.5 V only below about 0.35 V on the pin.
+IB0 and IB1 are 30.71 uA with the pin at 2.5 V and change by 0.051% from 0.6 to 4.5 V.
 
 .. image:: ib_pin.png
    :width: 100%
@@ -432,7 +450,7 @@ IB0 and IB1 are 30.71 uA with the pin at 2.5 V and change by 0.051% from 0.6 to 
 
 With no bias the error amplifiers hold every pass gate at AVDD, so no regulated output rises ahead of
 its reference. The reference generator has its own start-up: while the reference is off it pulls the gate
-lines pb and pbc down, each through 1 MOhm, so the pull never exceeds about 5 uA, and it lets go once
+lines pb and pbc down, each through 2 MOhm, so the pull never exceeds about 2.5 uA, and it lets go once
 amplifier P carries current, which is a copy of the reference's own current. After a 1 us and after a
 1 ms supply ramp, all seven outputs are in their windows 1 ms after the ramp ends and 100 us after each
 edge of the 0 to 1 mA load step, at every corner, at 0 and 70 C and at 4.75 and 5.25 V (run S, rows
@@ -452,7 +470,38 @@ steps AVDD between 4.75 and 5.25 V in 1 us.
      - worst
      - bound
      - where
-@ROWS8@
+   * - highest VREF through a supply ramp
+     - 0.641 V
+     - at most 0.715 V
+     - ss_cold, 70 C, 1 us ramp, pause at 3.0 V
+   * - highest IB0 and IB1 through a supply ramp
+     - 36.5 uA
+     - at most 37.5 uA
+     - ff_hot, 0 C, 1 us ramp, pause at 3.0 V (settled: 35.9 uA)
+   * - outputs in their windows 1 ms after the ramp
+     - 7 of 7
+     - 7 of 7
+     - every ramp and pause
+   * - forward bias of a junction beside the pass devices in a dip
+     - 0.181 V
+     - at most 0.3 V
+     - ss_cold, 70 C, AVDD to 0 V
+   * - current back into AVDD in a dip
+     - 0.754 mA
+     - at most 1 mA
+     - ss_cold, 70 C, AVDD to 0 V
+   * - outputs in their windows 1 ms after a dip
+     - 7 of 7
+     - 7 of 7
+     - every corner, both dips
+   * - VREF move on a 1 us step between 4.75 and 5.25 V
+     - 0.71 mV
+     - at most 1 mV
+     - ff_hot, 70 C
+   * - IB0 and IB1 move on the same step
+     - 0.39%
+     - at most 0.5%
+     - ss_cold, 0 C
 
 In a dip each pass device's n-well moves from AVDD to the output and the pass gate is held at the well,
 so no junction beside the pass devices conducts and the pass devices stay off. The current back into
@@ -492,29 +541,29 @@ DC-DC converter (bias circuit) for intra-oral CMOS X-ray image sensors, Section 
      - 15
    * - run M, tt, 0 mA
      - 300
-     - 2.7148
-     - 12.8
-     - 4.2239
-     - 20.3
+     - 2.7166
+     - 13.2
+     - 4.2255
+     - 20.8
    * - run M, tt, 1 mA
      - 300
-     - 2.7074
-     - 12.9
-     - 4.2131
-     - 20.4
+     - 2.7095
+     - 13.3
+     - 4.2151
+     - 20.9
    * - run S, tt, rows vreset_sigma and vcc_sigma
      - 30
      -
-     - 11.3
+     - 12.9
      -
-     - 17.9
+     - 18.1
 
 The paper's sigma covers every source of spread between its chips, while run M holds mismatch alone at
 one process corner. The process corners are judged separately (section 5). With 300 samples the VRESET
-sigma is 17% above the paper's 11 mV, and the VCC sigma is 35% above its 15 mV. Because both outputs come
+sigma is 20% above the paper's 11 mV, and the VCC sigma is 39% above its 15 mV. Because both outputs come
 from one IREF, VCC spreads about 1.5 times as far as VRESET (three diodes against two), and run M gives
-1.6. The paper's ratio is 1.4. Mean +- 3 sigma at tt spans 2.6763-2.7533 V for VRESET and
-4.1629-4.2849 V for VCC at no load, inside both windows.
+1.6. The paper's ratio is 1.4. Mean +- 3 sigma at tt spans 2.6769-2.7563 V for VRESET and
+4.1630-4.2880 V for VCC at no load, inside both windows.
 
 10. Model
 ---------
@@ -524,8 +573,10 @@ over R1 plus the PTAT term over R2, the resistor unit's temperature law, each re
 its error amplifier's offset and finite loop gain, the diode-stack ratio, the output resistance under
 load, VREF and the IB sinks. model/fit.py takes every parameter from block runs at the run's corner
 (Cravix design notes, section 1.8). Two runs give the figures of this section. Both were made on
-2026-12-24 with the reference core extracted and every other block as the schematic, and neither
-enters sections 5 to 9.
+2026-12-24 with the reference core extracted and every other block as the schematic, before VDD, VCCC
+and the S1-S4 changes, and neither enters sections 5 to 9. Against the present circuit, run S holds the
+model within 0.17-0.23 mV of the transistors (row model_vreset) and its own VRESET at 2.7041-2.7175 V
+(row model_vreset_centre). The model has no VDD or VCCC yet.
 
 .. list-table::
    :header-rows: 1

@@ -279,17 +279,17 @@ The start-up in iref_gen pulls pb and pbc down while the reference is off, and l
 carries current: its load n3p is fed from a pa copy, so the release senses the reference's own current.
 The pull used to be a W=0.42 L=10 NMOS with det (about AVDD) on its gate, so its current grew with AVDD
 and it held pb down hard until the loops had taken over (failure 23). Each pull now runs through
-1 MOhm of res_high_po (4 x 250 kOhm) in its source, so it can never sink more than about 5 uA, however
-high AVDD and det are. The pb diode then carries the loops' current plus at most that bound until the
-release, and the release comes before the loops reach their own current. With 0.75 and 1.25 MOhm VREF was in its window
-156 and 224 us after a 1 us ramp at ss_cold, 0 C, with no overshoot (powerup deck run by hand on the
-schematic, with pb's capacitor at 100 pF as it then was); 1 MOhm lies between. 10 MOhm did not start within 1 ms (failure 24).
+2 MOhm of res_high_po (8 x 250 kOhm) in its source, so it can never sink more than about 2.5 uA,
+however high AVDD and det are, half of IREF. The pb diode carries the loops' current plus at most that
+bound until the release. 10 MOhm was too slow to start (failure 24), and 1 MOhm let IB0 overshoot
+once pb's capacitor was cut to 20 pF (failure 31).
 
 The rows vref_powerup_peak, ib0_powerup_peak and ib1_powerup_peak read the powerup bench: the highest
 VREF, IB0 and IB1 at any instant of a ramp from 0 V to the corner's supply in 1 us, 100 us or 20 ms,
 straight or pausing 1 ms at 3.0, 3.5, 4.0 or 4.5 V and then going on at the same slope, at 0 and 70 C.
 powerup_up asks for all seven outputs in their windows 1 ms after the supply arrives. VREF now peaks at
-@PU_VREF@ and IB0 at @PU_IB0@ (@PU_RUN@).
+0.641 V (ss_cold, 70 C) and IB0 at 36.5 uA (ff_hot, 0 C, where it settles at 35.9 uA), both through
+a 1 us ramp pausing at 3.0 V (``.ci/run`` on a clean clone, run S of the Cravix datasheet, 2026-12-25).
 
 1.13 Pass-device wells in a supply dip (review S2)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -318,7 +318,8 @@ amplifier's output and cut), the largest current back into the AVDD source, and 
 AVDD returns. The rows of the project's own: at most 0.3 V of forward bias (dip_junction), at most 1 mA
 back into AVDD (dip_reverse) and seven outputs back (dip_back). Before the sense, AVDD at 0 V for 100 us
 sent 256 mA back through the pass devices' drain junctions with 3.48 V across them (dip bench, first
-run). Now the forward bias is at most @DIP_J@ and the reverse current at most @DIP_R@ (@DIP_RUN@). That
+run). Now the forward bias is at most 0.181 V and the reverse current at most 0.754 mA, both at ss_cold, 70 C,
+AVDD to 0 V, and all seven outputs come back (``.ci/run`` on a clean clone, run S of the Cravix datasheet, 2026-12-25). That
 peak lasts only the 1 us falling edge: it is the displacement current of the on-chip capacitance on
 AVDD (pb's 20 pF and the 2 pF well capacitors among it). Once AVDD was down, about 0.01 mA flowed before
 the well resistors of failure 30 were added; they add about 4 uA a regulator.
@@ -338,7 +339,8 @@ back into AVDD in a dip (failure 29).
 
 The linestep bench steps AVDD from 4.75 to 5.25 V in 1 us and back 200 us later, at 0 and 70 C, and
 prints the largest move of VREF, IB0 and IB1 after each edge. Rows of the project's own: VREF within
-1 mV (vref_step), IB0 and IB1 within 0.5% (ib0_step, ib1_step); @LS@ (@LS_RUN@).
+1 mV (vref_step), IB0 and IB1 within 0.5% (ib0_step, ib1_step). VREF moves at most 0.71 mV (ff_hot, 70 C) and IB0 and IB1 0.39% (ss_cold, 0 C)
+(``.ci/run`` on a clean clone, run S of the Cravix datasheet, 2026-12-25).
 
 The bias branch of the sinks was split at the same time (failure 25): ncb comes from one P_U into its
 diode alone, and nsp from a tenth of a P_U into two diodes of its own, so ncb holds its value down to an
@@ -551,16 +553,17 @@ give 1.1 uA and VRESET is back at 2.717 V.
 The start-up pull on pb was a W=0.42 L=10 NMOS with det, about AVDD, on its gate, so its current grew
 with the square of AVDD less a threshold, and it held until n3p conducted. Through a 1 us ramp VREF reached 2.09 V and IB0 129 uA at ss_cold, 0 C
 (powerup bench, schematic, with pb's new 100 pF to AVDD already in), and a 100 us ramp pausing at 4.5 V
-gave 2.155 V and 101.6 uA (Design review of the Cravix plan, S1). Fix: 1 MOhm in the source of each
-pull (section 1.12).
+gave 2.155 V and 101.6 uA (Design review of the Cravix plan, S1). Fix: a resistor in the source of
+each pull (section 1.12).
 
 2.24 Start-up too slow with 10 MOhm
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first bound tried was 10 MOhm (about 0.4 uA). The pull then needs about 250 us to take pb's 100 pF (as it then was)
 down by a volt, and the loops barely run on what is left: 1 ms after a 1 us ramp VREF was 0.061 V at
-ss_cold, 0 C. 2.5 MOhm started in 361 us and 1.25 MOhm in 224 us, neither with a kick; 1 MOhm was kept
-for margin at the 1 ms deadline of the rows startup and powerup_up (powerup deck run by hand, schematic).
+ss_cold, 0 C. 2.5 MOhm started in 361 us and 1.25 MOhm in 224 us, and 0.75 MOhm in 156 us, none with a
+kick; 1 MOhm was kept for margin at the 1 ms deadline of the rows startup and powerup_up (powerup deck
+run by hand, schematic, with pb's capacitor at 100 pF as it then was).
 
 2.25 IB0 lifted by a step after a pause at 3.0 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -638,12 +641,22 @@ current in use (the well is at AVDD) and about 4 uA from the output in a dip. Wi
 converged with no fallback (vreset_droop 4.26 mA) and the fault's run found VRESET at 3.21 V (runs by
 hand on the benches' decks, with an ideal 10 MOhm; the committed circuit is covered by run S).
 
+2.31 IB0 overshoot at power-up with a 1 MOhm pull
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After pb's capacitor went from 100 to 20 pF (failure 29), the 1 MOhm pull no longer had 100 pF to take
+down first, and ib0_powerup_peak failed at ss_cold, 0 C: 45.8 uA through a 1 us ramp and 45.7 uA through
+a 100 us ramp, 43.8 uA with a pause at 4.5 V (``.ci/run`` on a clean clone, 2026-12-25). VREF stayed at
+or under its final value, since its 25 us filter was still charging. With 2 MOhm on each pull the same
+deck gave 29.8 uA; a four times stronger release device (nd, W=16) alone changed nothing (powerup deck
+run by hand, schematic). The pull is now 2 MOhm.
+
 3. Seen and not acted on
 ------------------------
 
 - VRESET's output impedance is high at light load (Design review of the Cravix plan, S3). At 0 mA it
-  is 319 Ohm at 10 Hz at tt, 483 Ohm at ss_cold and 264 Ohm at ff_hot, and 313, 463 and 261 Ohm at
-  1 kHz (``signoff sim signoff/cravix.toml zout --corner tt,ss_cold,ff_hot``, 2026-12-24, schematic
+  is 320 Ohm at 10 Hz at tt, 486 Ohm at ss_cold and 265 Ohm at ff_hot, and 315, 465 and 262 Ohm at
+  1 kHz (``signoff sim signoff/cravix.toml zout --corner tt,ss_cold,ff_hot``, 2026-12-25, schematic
   with the reference core extracted). Most of the load regulation (7-8 mV from 0 to 1 mA) is spent in
   the first tens of uA, where the pass device's gm is small. Raising the error amplifier's gain is the
   remedy, and it stays with the goal of 1 mV/mA.

@@ -107,7 +107,7 @@ and every other block as schematic, and their figures are in the README's result
      - the start-up pull on pb had about AVDD of gate drive and let go only once n3p conducted: VREF
        2.155 V and IB0 101.6 uA through a 100 us ramp pausing at 4.5 V at ss_cold
      - serious
-     - 1 MOhm in the source of each pull (at most about 5 uA), still released by amplifier P's load, a
+     - 2 MOhm in the source of each pull (at most about 2.5 uA), still released by amplifier P's load, a
        copy of I_A; ncb on its own branch so a fast edge after a pause at 3.0 V leaves the sinks alone
      - rows vref_powerup_peak, ib0_powerup_peak, ib1_powerup_peak, powerup_up (powerup bench: 1 us,
        100 us and 20 ms ramps, pauses at 3.0-4.5 V, 0/70 C, every corner); rows startup, function_all
@@ -125,7 +125,7 @@ and every other block as schematic, and their figures are in the README's result
      - minor
      - none now: recorded with its run in the datasheet's load regulation line; raising the error
        amplifier's gain is the remedy (goal of 1 mV/mA)
-     - zout bench, 319, 483 and 264 Ohm at 10 Hz and 0 mA at tt, ss_cold and ff_hot (Cravix datasheet, section 5)
+     - zout bench, 320, 486 and 265 Ohm at 10 Hz and 0 mA at tt, ss_cold and ff_hot (Cravix datasheet, section 5)
    * - S4
      - a 1 us supply step of 0.5 V moved VREF by 5.3 mV and IB0 by 1.4%: pb and pbc had no decoupling
      - minor

@@ -20,7 +20,7 @@ loop, so VRESET = 2 vr and VCC = VDD = VCCC = 3 vr; VDD and VCCC are copies of t
 with its own reference copy. Each regulator limits its output current into a short, and each pass
 device's n-well follows the higher of AVDD and its output, with the pass gate held off while AVDD is
 below the output, so a supply dip draws nothing back out of the reservoirs. The start-up pull of the
-reference is bounded (about 5 uA) and lets go on the reference's own current.
+reference is bounded (about 2.5 uA) and lets go on the reference's own current.
 
 ## 1. Block diagram
 
@@ -28,7 +28,7 @@ reference is bounded (about 5 uA) and lets go on the reference's own current.
  ref_core <--> iref_gen -- pb, pbc (PMOS gate lines, AVDD-referred, 20 pF and 5 pF to AVDD) --> bias_mirror
  PNP 4:4:32     two loop amplifiers (VEB/R1, PTAT),                      | one cascoded PMOS copy each:
  (1:1:8),       Kelvin sense r1s/r2s, start-up                           +- ir_reset -> reg_vreset: R0 (53 units), 2 MOhm + 50 pF filter,
- R1 74 units,   (1 MOhm-bounded pull)                                    |              pass PMOS, 2 diodes, dip sense ------> VRESET
+ R1 74 units,   (2 MOhm-bounded pull)                                    |              pass PMOS, 2 diodes, dip sense ------> VRESET
  R2 4 units                                                              +- ir_vcc ---> reg_vcc: R_VCC (55 units), filter,
  (drawn)                                                                 |              pass PMOS, 3 diodes, dip sense ------> VCC
                                                                          +- ir_vdd ---> reg_vcc (a copy) ---------------------> VDD
@@ -55,67 +55,77 @@ The design's files are listed below.
 
 ## 2. Results
 
-Every figure below is from `make check` on 2026-12-24, that is, `signoff run` of signoff/cravix.toml,
-signoff/crossings.toml and signoff/ref_core.toml. In cravix.toml and crossings.toml the reference core is
-extracted from its layout (capacitance only) and every other block is the schematic; ref_core.toml
-judges the drawn core alone. The corners are tt (5.0 V, 27 C), ss_cold (ss, resistors and capacitors
-high, 4.75 V, 0 C) and ff_hot (ff, low, 5.25 V, 70 C), with each row's own supply, temperature, load and
-ESR sweep; the mismatch rows use 30 fixed-seed samples.
+Every figure below is from `.ci/run` on a clean clone of @HASH@ on 2026-12-25, that is, `make check`:
+pytest, then `signoff run` of signoff/cravix.toml, signoff/crossings.toml and signoff/ref_core.toml. In
+cravix.toml and crossings.toml the reference core is extracted from its layout (capacitance only) and every
+other block is the schematic; ref_core.toml judges the drawn core alone. The corners are tt (5.0 V, 27 C),
+ss_cold (ss, resistors and capacitors high, 4.75 V, 0 C) and ff_hot (ff, low, 5.25 V, 70 C), with each
+row's own supply, temperature, load and ESR sweep; the mismatch rows use 30 fixed-seed samples. VDD and
+VCCC are the VCC design and give VCC's figures wherever a row names all three.
 
 The rows of the specification are listed first.
 
 | row | limit | worst (where) | range | status |
 |---|---|---|---|---|
-| function_tt, function, startup: outputs up (1 us and 1 ms ramps, 0/70 C, 4.75/5.25 V) | 5 | 5 | 5 | met |
-| vreset: VRESET, 4.75-5.25 V, 0-70 C, 0-1 mA, core extracted | 2.619-2.781 V | 2.7237 V (ss_cold, 27 C, 5.25 V, 0 mA) | 2.6888-2.7237 V | met |
-| vcc: VCC, same conditions | 4.074-4.326 V | 4.2381 V (ss_cold, 27 C, 5.25 V, 0 mA) | 4.1841-4.2381 V | met |
-| vreset_mismatch: mean +- 3 sigma, tt | 2.619-2.781 V | 2.7498 V (0 mA) | 2.6744-2.7498 V | met |
-| vcc_mismatch: mean +- 3 sigma, tt | 4.074-4.326 V | 4.2779 V (0 mA) | 4.1596-4.2779 V | met |
-| vreset_sigma, vcc_sigma (reported) | - | 11.3 mV, 17.9 mV | | reported |
-| vreset_noise: 10 Hz-100 kHz, tt, 0/27/70 C, 0/1 mA | 200 uVrms | 76.8 uVrms (70 C, 1 mA) | 62.1-76.8 | met |
+| function_tt, function, startup: VRESET, VCC, VREF, IB0, IB1 up (1 us and 1 ms ramps, 0/70 C, 4.75/5.25 V) | 5 | 7 | 7 | met |
+| function_all_tt, function_all: all seven outputs up | 7 | 7 | 7 | met |
+| vreset: VRESET, 4.75-5.25 V, 0-70 C, 0-1 mA, core extracted | 2.619-2.781 V | 2.7234 V (ss_cold, 27 C, 5.25 V, 0 mA) | 2.6920-2.7234 V | met |
+| vcc, vdd, vccc: same conditions | 4.074-4.326 V | 4.2375 V (ss_cold, 27 C, 5.25 V, 0 mA) | 4.1889-4.2375 V | met |
+| vreset_mismatch: mean +- 3 sigma, tt | 2.619-2.781 V | 2.7557 V (0 mA) | 2.6713-2.7557 V | met |
+| vcc_mismatch, vdd_mismatch, vccc_mismatch | 4.074-4.326 V | 4.2866 V (VCCC, 0 mA) | 4.1563-4.2866 V | met |
+| vreset_sigma, vcc_sigma, vdd_sigma, vccc_sigma (reported) | - | 12.9, 18.1, 19.8, 19.1 mV | | reported |
+| vreset_noise: 10 Hz-100 kHz, tt, 0/27/70 C, 0/1 mA | 200 uVrms | 76.8 uVrms (70 C, 1 mA) | 62.3-76.8 | met |
 | vreset_noise_low (stretch) | 100 uVrms | 76.8 uVrms | | met (stretch) |
-| ib0_change, ib1_change: pin 0.6-4.5 V | 2 % | 0.060 % (ss_cold, 0 C, 4.75 V) | 0.048-0.060 % | met |
+| ib0_change, ib1_change: pin 0.6-4.5 V | 2 % | 0.055 % (ss_cold, 0 C, 4.75 V) | 0.050-0.055 % | met |
 | ib_absolute: IB0 at 2.5 V (reported) | - | 30.7 uA at tt | 27.5-34.6 uA | reported |
 | vref (reported) | - | 0.640 V at tt | 0.635-0.640 V | reported |
-| vreset_psrr: 1 kHz, 0/1 mA, 0/70 C, 4.75/5.25 V | 45 dB | 54.2 dB (ss_cold, 70 C, 5.25 V, 1 mA) | 54.2-58.2 dB | met |
-| vreset_pm: 0/1 mA, ESR 10/100 mOhm, 0/70 C, 4.75/5.25 V | 45 deg | 53.4 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 53.4-90.0 | met |
-| vcc_pm | 45 deg | 63.0 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 63.0-90.0 | met |
-| iref_pm: each reference loop, 0/70 C, 4.75/5.25 V | 45 deg | 56.0 deg (ff_hot, 0 C, 4.75 V, loop A) | 56.0-69.2 | met |
-| iq: no load, from a transient, tt | 150 uA | 96.1 uA | | met |
-| vreset_drift (stretch) | 50 ppm/C | 91.9 ppm/C (ss_cold) | 82.1-91.9 | missed (stretch) |
-| model_vreset: Verilog-A model against transistors, 0/27/70 C, 4.75/5.25 V, 0/1 mA | 10 mV | 0.23 mV (ss_cold) | 0.18-0.23 mV | met |
+| vreset_psrr: 1 kHz, 0/1 mA, 0/70 C, 4.75/5.25 V | 45 dB | 53.1 dB (ss_cold, 70 C, 5.25 V, 1 mA) | 53.1-56.6 dB | met |
+| vreset_pm: 0/1 mA, ESR 10/100 mOhm, 0/70 C, 4.75/5.25 V | 45 deg | 53.5 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 53.5-90.0 | met |
+| vcc_pm, vdd_pm, vccc_pm | 45 deg | 63.1 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 63.1-90.0 | met |
+| iref_pm: each reference loop, 0/70 C, 4.75/5.25 V | 45 deg | 56.0 deg (ff_hot, 0 C, 4.75 V) | 56.0-69.6 | met |
+| iq: no load, from a transient, tt (the plan's budget is 140 uA) | 150 uA | 135.9 uA | | met |
+| vreset_drift (stretch) | 50 ppm/C | 93.6 ppm/C (ss_cold) | 82.8-93.6 | missed (stretch) |
+| model_vreset: Verilog-A model against transistors, 0/27/70 C, 4.75/5.25 V, 0/1 mA | 10 mV | 0.23 mV (ss_cold) | 0.17-0.23 mV | met |
 | core_area (reported) | - | 6919 um2 | | reported |
+| logic_bench, logic_reset, setup_slack_slow, setup_slack_fast, hold_slack_slow, hold_slack_fast, route_violations, flow_drc | | no bench yet | | open (pending: the trim logic is not built) |
 
-The rows and goals of the project's own configuration follow. The short-circuit bounds are the
-design's.
+The rows and goals of the project's own configuration follow. Their bounds are the design's.
 
 | row | limit | worst (where) | status |
 |---|---|---|---|
-| vreset_short, vcc_short: pin forced to 0 V, every corner, 0/70 C, 4.75/5.25 V | 10 mA | 7.99 mA (ff_hot, 70 C, 5.25 V) | met |
-| both_short: both pins at 0 V | 20 mA | 15.9 mA | met |
-| vreset_limit, vcc_limit: current at 90% of nominal | at least 3 mA | 3.54 mA (VCC) | met |
-| vreset_droop, vcc_droop: current at which the output falls 1% | at least 2 mA | 2.98 mA (VCC, ff_hot, 0 C) | met |
-| vreset_recovery, vcc_recovery: within 1% 400 us after a 200 us short | 1 | 1 | met |
-| vreset_limit_pm, vcc_limit_pm: current-limit loop margin | 45 deg | 79.7 deg (ff_hot, 0 C, 5.25 V) | met |
-| vreset_mismatch_corners, vcc_mismatch_corners: ss_cold and ff_hot | 2.619-2.781 V, 4.074-4.326 V | 2.6600-2.7446 V, 4.1373-4.2701 V (ss_cold, 0 mA) | met |
-| model_vreset_centre: the model's own VRESET at each corner's temperature and supply, no load | 2.66-2.74 V | 2.7012 V (ff_hot) | met |
-| goal vreset_budget_v: worst corner error + 3 sigma | 0.081 V | 0.0577 V | met |
-| goal vcc_budget_v | 0.126 V | 0.0917 V | met |
-| crossings.toml: mean +- 3 sigma at 17 crossings, 0/1 mA | 2.619-2.781 V, 4.074-4.326 V | 2.6396 V, 4.1057 V (sf, high passives, 0 C, 4.75 V, 1 mA) | met |
-| crossings.toml goals: worst crossing error + 3 x largest sigma | 0.081 V, 0.126 V | 0.0615 V, 0.0970 V | met |
+| vreset_short, vcc_short, vdd_short, vccc_short: pin forced to 0 V, every corner, 0/70 C, 4.75/5.25 V | 10 mA | 8.88 mA (ff_hot, 70 C, 5.25 V) | met |
+| both_short: VRESET and VCC at 0 V | 20 mA | 17.6 mA | met |
+| all_short: all four at 0 V | 40 mA | 35.0 mA | met |
+| vreset_limit ... vccc_limit: current at 90% of nominal | at least 3 mA | 3.54 mA (VCC, VDD, VCCC) | met |
+| vreset_droop ... vccc_droop: current at which the output falls 1% | at least 2 mA | 2.98 mA (VCC, ff_hot, 0 C) | met |
+| vreset_recovery ... vccc_recovery: within 1% 400 us after a 200 us short | 1 | 1 | met |
+| vreset_limit_pm ... vccc_limit_pm: current-limit loop margin | 45 deg | 80.1 deg (ff_hot, 0 C, 5.25 V) | met |
+| vreset_mismatch_corners ... vccc_mismatch_corners: ss_cold and ff_hot | 2.619-2.781 V, 4.074-4.326 V | 2.6590-2.7491 V, 4.1372-4.2759 V (ss_cold) | met |
+| vref_powerup_peak: highest VREF through 1 us-20 ms ramps, pauses at 3.0-4.5 V, 0/70 C | 0.715 V | 0.641 V (ss_cold, 70 C, 1 us ramp, pause at 3.0 V) | met |
+| ib0_powerup_peak, ib1_powerup_peak: the same for IB0 and IB1 | 37.5 uA | 36.5 uA (ff_hot, 0 C, 1 us ramp, pause at 3.0 V; it settles at 35.9 uA) | met |
+| powerup_up: seven outputs up 1 ms after each ramp | 7 | 7 | met |
+| dip_junction: forward bias beside the pass devices, AVDD to 0 V and to 3 V for 100 us | 0.3 V | 0.181 V (ss_cold, 70 C, 0 V) | met |
+| dip_reverse: current back into AVDD in the same dips | 1 mA | 0.754 mA (ss_cold, 70 C, 0 V) | met |
+| dip_back: seven outputs back 1 ms after the dip | 7 | 7 | met |
+| vref_step: VREF move on a 1 us step between 4.75 and 5.25 V | 1 mV | 0.71 mV (ff_hot, 70 C) | met |
+| ib0_step, ib1_step: IB0 and IB1 move on the same step | 0.5 % | 0.39 % (ss_cold, 0 C) | met |
+| model_vreset_centre: the model's own VRESET at each corner's temperature and supply, no load | 2.66-2.74 V | 2.7175 V (tt) | met |
+| goals vreset_budget_v, vcc_budget_v, vdd_budget_v, vccc_budget_v: worst corner error + 3 sigma | 0.081 V, 0.126 V | 0.0620, 0.0918, 0.0971, 0.0950 V | met |
+| crossings.toml: mean +- 3 sigma at 17 crossings, 0/1 mA, all four regulated outputs | 2.619-2.781 V, 4.074-4.326 V | 2.6375 V, 4.1038 V (VDD, sf, high passives, 0 C, 4.75 V, 1 mA) | met |
+| crossings.toml goals: worst crossing error + 3 x largest sigma | 0.081 V, 0.126 V | 0.0674, 0.0983, 0.1048, 0.1021 V | met |
 | ref_core.toml: drc, lvs, pex; r_ratio (R1/R2 = 18.5 within 1%) | | 18.500 at every corner | met |
 | ref_core.toml fault: one R1 segment strapped | caught | caught by lvs | met |
 | cravix.toml fault vreset_diode_body: the upper VRESET diode's body on AVDD | caught | caught by vreset (VRESET 3.12-3.23 V) | met |
-| cravix.toml fault vreset_r0_short: R0 one unit short (52 units) | caught | caught by model_vreset_centre (model VRESET 2.6506 V at ff_hot, window 2.66-2.74 V) | met |
+| cravix.toml fault vreset_r0_short: R0 one unit short (52 units) | caught | caught by model_vreset_centre (model VRESET 2.6534 V at ff_hot, window 2.66-2.74 V) | met |
 
-The figures of the two circuit faults are from `signoff run signoff/cravix.toml --only faults -j 2` on
-2026-12-24, because `make check` reports only whether each fault was caught. Every run, the crossings and
-the changes behind these figures are recorded in doc/: the datasheet (Cravix datasheet), the design notes
-(Cravix design notes), the review record (Cravix design review record) and the crossings record
-(Cravix crossings record, every crossing with its figures). The last `make check` ended `SIGNOFF PASS` for all three
-configurations. The pending list (signoff/pending) still holds the missed drift stretch row, which gates
-nothing, and the parts of the specification not built yet. A whole `.ci/run` on a clean clone took
-9 min 29 s on 8 cores, with 141 pytest cases passed.
+Every run, the crossings and the changes behind these figures are recorded in doc/: the datasheet (Cravix
+datasheet), the design notes (Cravix design notes), the review record (Cravix design review record) and
+the crossings record (Cravix crossings record: the 29 crossings of `make crossings`, run on 2026-12-24
+before VDD, VCCC and the S1-S4 changes and not rerun since; crossings.toml, in CI, holds all four
+regulated outputs at 17 crossings). The run ended `SIGNOFF OPEN` for cravix.toml, with only the trim
+logic's locked rows open, and `SIGNOFF PASS` for crossings.toml and ref_core.toml. The pending list
+(signoff/pending) holds those rows, the missed drift stretch row, which gates nothing, and the parts of
+the specification not built yet. @TIME@
 
 ## 3. Set-up and use
 
