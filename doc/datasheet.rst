@@ -134,8 +134,8 @@ temperature, load and ESR at each corner.
 4. Runs behind the figures
 --------------------------
 
-Every figure below names one of the runs in this table. All were made on 2026-12-25 with ngspice 45 and
-the SKY130 kit. In every run the reference core is extracted from its layout (capacitance only) and every
+Every figure below names one of the runs in this table. Runs S, T and Z were made on 2026-12-25 and runs C
+and M on 2026-12-24, with ngspice 45 and the SKY130 kit. In every run the reference core is extracted from its layout (capacitance only) and every
 other block is the schematic. No figure in sections 5 to 9 comes from the model.
 
 .. list-table::
@@ -154,9 +154,11 @@ other block is the schematic. No figure in sections 5 to 9 comes from the model.
      - the typical curves of section 7, tt, 27 C, 5.0 V, ESR 10 mOhm
    * - M
      - ``make plots``: ``signoff sim signoff/cravix.toml dc --corner tt -j 2 --samples 300``
-     - 300 fixed-seed mismatch samples at 0 and 1 mA, and the nominal dc rows at tt
+     - 300 fixed-seed mismatch samples at 0 and 1 mA, and the nominal dc rows at tt. Made while each
+       start-up pull still had 1 MOhm (4 segments, now 8); the pull carries no current here, but the
+       added segments change which mismatch draw falls on each device, so run S's samples differ
    * - T
-     - ``signoff sim signoff/cravix.toml tran --corner tt -j 2``
+     - ``signoff sim signoff/cravix.toml tran --corner tt``
      - start-up and load step at tt, both ramps, 0 and 70 C, 4.75 and 5.25 V
    * - Z
      - ``signoff sim signoff/cravix.toml zout --corner tt,ss_cold,ff_hot``
@@ -305,7 +307,7 @@ where the row is the project's.
    * - quiescent current
      - tt, no load, IB0 and IB1 excluded
      -
-     - 135.9
+     - 136.0
      -
      - at most 150 (budget 140)
      - uA
@@ -351,11 +353,11 @@ small: VRESET's output impedance at 10 Hz with no load is 320 Ohm at tt, 486 Ohm
 at ff_hot, and 315, 465 and 262 Ohm at 1 kHz (run Z; Design review of the Cravix plan, S3). VDD and VCCC
 are the VCC design and share its figures.
 
-The one-die accuracy (worst corner error plus 3 sigma of mismatch) is 62.0 mV for VRESET and 91.8, 97.1
-and 95.0 mV for VCC, VDD and VCCC against 81 mV and 126 mV (run S). Over the 17 crossings that
-crossings.toml judges, mean - 3 sigma stays at or above 2.6375 V for VRESET and 4.1038 V for the 4.2 V
-outputs (VDD at sf with high passives, 0 C, 4.75 V, 1 mA), and the worst crossing error plus 3 sigma is
-67.4 mV for VRESET and 104.8 mV for VDD (run S, crossings.toml).
+The one-die accuracy (worst corner error plus 3 sigma of mismatch) is 60.6 mV for VRESET and 89.9, 85.7
+and 95.6 mV for VCC, VDD and VCCC against 81 mV and 126 mV (run S). Over the 17 crossings that
+crossings.toml judges, mean - 3 sigma stays at or above 2.6381 V for VRESET and 4.1051 V for the 4.2 V
+outputs (both at sf with high passives, 0 C, 4.75 V, 1 mA; VCCC), and the worst crossing error plus
+3 sigma is 65.8 mV for VRESET and 102.2 mV for VCCC (run S, crossings.toml).
 
 6. Output short circuit and current limit
 -----------------------------------------
@@ -554,9 +556,9 @@ DC-DC converter (bias circuit) for intra-oral CMOS X-ray image sensors, Section 
    * - run S, tt, rows vreset_sigma and vcc_sigma
      - 30
      -
-     - 12.9
+     - 12.4
      -
-     - 18.1
+     - 17.4
 
 The paper's sigma covers every source of spread between its chips, while run M holds mismatch alone at
 one process corner. The process corners are judged separately (section 5). With 300 samples the VRESET

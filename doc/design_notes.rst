@@ -269,8 +269,8 @@ on one output cannot pull another. The amplifier's tail, folding and output curr
 its gain, bandwidth and noise stay as they were. The whole IP drew 130.7 uA at tt
 (``signoff sim signoff/cravix.toml iq --corner tt``, schematic with the reference core extracted,
 2026-12-24). The dip senses (1 uA a regulator, section 1.13) and nsp's own branch (0.5 uA, section
-1.14) then took it to 136.2 uA (``signoff run signoff/cravix.toml``, row iq, the same day), against the
-budget of 140 uA.
+1.14) then took it to 136.0 uA (``.ci/run`` on a clean clone, row iq, 2026-12-25), against the budget
+of 140 uA.
 
 1.12 Start-up (review S1)
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -55,7 +55,7 @@ The design's files are listed below.
 
 ## 2. Results
 
-Every figure below is from `.ci/run` on a clean clone of @HASH@ on 2026-12-25, that is, `make check`:
+Every figure below is from `.ci/run` on a clean clone of 34d4040 on 2026-12-25, that is, `make check`:
 pytest, then `signoff run` of signoff/cravix.toml, signoff/crossings.toml and signoff/ref_core.toml. In
 cravix.toml and crossings.toml the reference core is extracted from its layout (capacitance only) and every
 other block is the schematic; ref_core.toml judges the drawn core alone. The corners are tt (5.0 V, 27 C),
@@ -71,9 +71,9 @@ The rows of the specification are listed first.
 | function_all_tt, function_all: all seven outputs up | 7 | 7 | 7 | met |
 | vreset: VRESET, 4.75-5.25 V, 0-70 C, 0-1 mA, core extracted | 2.619-2.781 V | 2.7234 V (ss_cold, 27 C, 5.25 V, 0 mA) | 2.6920-2.7234 V | met |
 | vcc, vdd, vccc: same conditions | 4.074-4.326 V | 4.2375 V (ss_cold, 27 C, 5.25 V, 0 mA) | 4.1889-4.2375 V | met |
-| vreset_mismatch: mean +- 3 sigma, tt | 2.619-2.781 V | 2.7557 V (0 mA) | 2.6713-2.7557 V | met |
-| vcc_mismatch, vdd_mismatch, vccc_mismatch | 4.074-4.326 V | 4.2866 V (VCCC, 0 mA) | 4.1563-4.2866 V | met |
-| vreset_sigma, vcc_sigma, vdd_sigma, vccc_sigma (reported) | - | 12.9, 18.1, 19.8, 19.1 mV | | reported |
+| vreset_mismatch: mean +- 3 sigma, tt | 2.619-2.781 V | 2.7535 V (0 mA) | 2.6718-2.7535 V | met |
+| vcc_mismatch, vdd_mismatch, vccc_mismatch | 4.074-4.326 V | 4.2836 V (VCCC, 0 mA) | 4.1571-4.2836 V | met |
+| vreset_sigma, vcc_sigma, vdd_sigma, vccc_sigma (reported) | - | 12.4, 17.4, 16.1, 19.3 mV | | reported |
 | vreset_noise: 10 Hz-100 kHz, tt, 0/27/70 C, 0/1 mA | 200 uVrms | 76.8 uVrms (70 C, 1 mA) | 62.3-76.8 | met |
 | vreset_noise_low (stretch) | 100 uVrms | 76.8 uVrms | | met (stretch) |
 | ib0_change, ib1_change: pin 0.6-4.5 V | 2 % | 0.055 % (ss_cold, 0 C, 4.75 V) | 0.050-0.055 % | met |
@@ -83,7 +83,7 @@ The rows of the specification are listed first.
 | vreset_pm: 0/1 mA, ESR 10/100 mOhm, 0/70 C, 4.75/5.25 V | 45 deg | 53.5 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 53.5-90.0 | met |
 | vcc_pm, vdd_pm, vccc_pm | 45 deg | 63.1 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 63.1-90.0 | met |
 | iref_pm: each reference loop, 0/70 C, 4.75/5.25 V | 45 deg | 56.0 deg (ff_hot, 0 C, 4.75 V) | 56.0-69.6 | met |
-| iq: no load, from a transient, tt (the plan's budget is 140 uA) | 150 uA | 135.9 uA | | met |
+| iq: no load, from a transient, tt (the plan's budget is 140 uA) | 150 uA | 136.0 uA | | met |
 | vreset_drift (stretch) | 50 ppm/C | 93.6 ppm/C (ss_cold) | 82.8-93.6 | missed (stretch) |
 | model_vreset: Verilog-A model against transistors, 0/27/70 C, 4.75/5.25 V, 0/1 mA | 10 mV | 0.23 mV (ss_cold) | 0.17-0.23 mV | met |
 | core_area (reported) | - | 6919 um2 | | reported |
@@ -100,7 +100,7 @@ The rows and goals of the project's own configuration follow. Their bounds are t
 | vreset_droop ... vccc_droop: current at which the output falls 1% | at least 2 mA | 2.98 mA (VCC, ff_hot, 0 C) | met |
 | vreset_recovery ... vccc_recovery: within 1% 400 us after a 200 us short | 1 | 1 | met |
 | vreset_limit_pm ... vccc_limit_pm: current-limit loop margin | 45 deg | 80.1 deg (ff_hot, 0 C, 5.25 V) | met |
-| vreset_mismatch_corners ... vccc_mismatch_corners: ss_cold and ff_hot | 2.619-2.781 V, 4.074-4.326 V | 2.6590-2.7491 V, 4.1372-4.2759 V (ss_cold) | met |
+| vreset_mismatch_corners ... vccc_mismatch_corners: ss_cold and ff_hot | 2.619-2.781 V, 4.074-4.326 V | 2.6593-2.7467 V, 4.1376-4.2723 V (ss_cold) | met |
 | vref_powerup_peak: highest VREF through 1 us-20 ms ramps, pauses at 3.0-4.5 V, 0/70 C | 0.715 V | 0.641 V (ss_cold, 70 C, 1 us ramp, pause at 3.0 V) | met |
 | ib0_powerup_peak, ib1_powerup_peak: the same for IB0 and IB1 | 37.5 uA | 36.5 uA (ff_hot, 0 C, 1 us ramp, pause at 3.0 V; it settles at 35.9 uA) | met |
 | powerup_up: seven outputs up 1 ms after each ramp | 7 | 7 | met |
@@ -110,9 +110,9 @@ The rows and goals of the project's own configuration follow. Their bounds are t
 | vref_step: VREF move on a 1 us step between 4.75 and 5.25 V | 1 mV | 0.71 mV (ff_hot, 70 C) | met |
 | ib0_step, ib1_step: IB0 and IB1 move on the same step | 0.5 % | 0.39 % (ss_cold, 0 C) | met |
 | model_vreset_centre: the model's own VRESET at each corner's temperature and supply, no load | 2.66-2.74 V | 2.7175 V (tt) | met |
-| goals vreset_budget_v, vcc_budget_v, vdd_budget_v, vccc_budget_v: worst corner error + 3 sigma | 0.081 V, 0.126 V | 0.0620, 0.0918, 0.0971, 0.0950 V | met |
-| crossings.toml: mean +- 3 sigma at 17 crossings, 0/1 mA, all four regulated outputs | 2.619-2.781 V, 4.074-4.326 V | 2.6375 V, 4.1038 V (VDD, sf, high passives, 0 C, 4.75 V, 1 mA) | met |
-| crossings.toml goals: worst crossing error + 3 x largest sigma | 0.081 V, 0.126 V | 0.0674, 0.0983, 0.1048, 0.1021 V | met |
+| goals vreset_budget_v, vcc_budget_v, vdd_budget_v, vccc_budget_v: worst corner error + 3 sigma | 0.081 V, 0.126 V | 0.0606, 0.0899, 0.0857, 0.0956 V | met |
+| crossings.toml: mean +- 3 sigma at 17 crossings, 0/1 mA, all four regulated outputs | 2.619-2.781 V, 4.074-4.326 V | 2.6381 V, 4.1051 V (VCCC; both sf, high passives, 0 C, 4.75 V, 1 mA) | met |
+| crossings.toml goals: worst crossing error + 3 x largest sigma | 0.081 V, 0.126 V | 0.0658, 0.0959, 0.0931, 0.1022 V | met |
 | ref_core.toml: drc, lvs, pex; r_ratio (R1/R2 = 18.5 within 1%) | | 18.500 at every corner | met |
 | ref_core.toml fault: one R1 segment strapped | caught | caught by lvs | met |
 | cravix.toml fault vreset_diode_body: the upper VRESET diode's body on AVDD | caught | caught by vreset (VRESET 3.12-3.23 V) | met |
@@ -125,7 +125,8 @@ before VDD, VCCC and the S1-S4 changes and not rerun since; crossings.toml, in C
 regulated outputs at 17 crossings). The run ended `SIGNOFF OPEN` for cravix.toml, with only the trim
 logic's locked rows open, and `SIGNOFF PASS` for crossings.toml and ref_core.toml. The pending list
 (signoff/pending) holds those rows, the missed drift stretch row, which gates nothing, and the parts of
-the specification not built yet. @TIME@
+the specification not built yet. The whole `.ci/run` on a clean clone took 30 min 4 s on 8 cores, with
+147 pytest cases passed.
 
 ## 3. Set-up and use
 
