@@ -126,7 +126,9 @@ regulated outputs at 17 crossings). The run ended `SIGNOFF OPEN` for cravix.toml
 logic's locked rows open, and `SIGNOFF PASS` for crossings.toml and ref_core.toml. The pending list
 (signoff/pending) holds those rows, the missed drift stretch row, which gates nothing, and the parts of
 the specification not built yet. The whole `.ci/run` on a clean clone took 30 min 4 s on 8 cores, with
-147 pytest cases passed.
+147 pytest cases passed. A clean clone of 9ef26dd (these figures' README and docs, no change to the
+circuit or benches) ran `.ci/run` green again under `env -i` with an empty HOME, CI=true and only the
+system's bin and sbin folders on PATH (Debian's python3): the same verdicts, 32 min 18 s.
 
 ## 3. Set-up and use
 
