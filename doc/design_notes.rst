@@ -651,6 +651,24 @@ or under its final value, since its 25 us filter was still charging. With 2 MOhm
 deck gave 29.8 uA; a four times stronger release device (nd, W=16) alone changed nothing (powerup deck
 run by hand, schematic). The pull is now 2 MOhm.
 
+2.32 Operating points that still failed with the well resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the well resistors of failure 30 in, a whole ``signoff run signoff/cravix.toml`` (2026-12-25) still
+found no operating point by gmin or source stepping at several points, and ngspice's transient fallback
+(10 us by default) stopped before the outputs settled: the dc bench gave VRESET -2.06 V at ff_hot, 1 mA,
+0 C, 5.25 V, which failed the rows vreset to vccc and the one-die goals; the short bench failed at tt,
+0 C, 5.25 V; the model's whole-circuit deck hit the fallback at ff_hot; and both planted faults could
+not be judged. The same dc deck converged by gmin stepping when run without sign-off's ngspice start-up
+file, so the failure depends on the simulator's settings as much as on the circuit. Fix: every bench
+that starts from a DC operating point with AVDD up (dc, drift, ib, limit, loop, noise, psrr, short,
+zout and the curve benches), and model/fit.py's whole-circuit deck, seed the first iterations with
+.nodeset on the outputs, pb, pbc and the start-up nodes det and run. The solution is still the
+circuit's own; only the starting guess changes. The failing dc point then converged at VRESET 2.6921 V
+(deck run by hand with sign-off's start-up file), and the clean-clone runs of the README found every
+operating point. The benches that ramp AVDD from 0 V (tran, powerup, dip, linestep, iq) start from the
+trivial point and were left alone.
+
 3. Seen and not acted on
 ------------------------
 
