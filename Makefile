@@ -43,12 +43,24 @@ netlists:
 	python3 blocks/gen_regulators.py $(GEN)
 	python3 blocks/gen_ref_core.py $(GEN)/ref_core.spice
 	python3 benches/gen_loop_top.py blocks/cravix.spice $(GEN)/loop_top.spice
+	mkdir -p $(BUILD)/logic
+	yosys -q -l $(BUILD)/logic/synth.log -c logic/synth.tcl -- $(GEN)/trim_ctrl.v
+	python3 logic/gen_spice.py $(GEN)/trim_ctrl.v $(GEN)/trim_ctrl.spice --cells $(GEN)/trim_ctrl_cells.spice
 
 # The test command: build what is built from source, then every configuration in signoff/ (the locked
 # limits files are included by them, not run).
 check: test netlists layout
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# ---- Trim logic ----
+# logic  the testbench and the reset test in Icarus, on the RTL and on the synthesised gates
+.PHONY: logic
+logic: netlists
+	sh logic/run_tb.sh tb_trim_ctrl
+	sh logic/run_tb.sh tb_reset
+	sh logic/run_tb.sh tb_trim_ctrl $(GEN)/trim_ctrl.v
+	sh logic/run_tb.sh tb_reset $(GEN)/trim_ctrl.v
 
 # ---- Crossings of the ranges (outside CI) ----
 # Every block's shortest bench, the start-up, the supply rejection and the dc bench with its

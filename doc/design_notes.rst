@@ -346,6 +346,55 @@ The bias branch of the sinks was split at the same time (failure 25): ncb comes 
 diode alone, and nsp from a tenth of a P_U into two diodes of its own, so ncb holds its value down to an
 AVDD of 3 V and a fast supply edge no longer moves the sinks' cascode gate.
 
+1.15 Trim logic
+~~~~~~~~~~~~~~~
+
+The serial port is logic/trim_ctrl.sv, synthesised by yosys onto sky130_fd_sc_hd cells (logic/synth.tcl,
+typical Liberty at 1.80 V) and typed out as SPICE instances of the kit's cells by logic/gen_spice.py.
+The netlist holds 65 cells, 897 um2: 20 dfrtp_1, one dfrtn_1, the dlclkp_1 clock gate and 43 gates. The
+21 flops are the frame register (8), the saturating bit counter (4, held at 9), the code (5), the error
+bit, two reset-release flops and the sdo flop.
+
+The clock gate opens on ~csb, on a non-zero bit count and while reset has not been released. The count
+leaves zero on the first edge of a frame and returns to zero on the edge that sees csb high, which is
+also the edge that loads the code or sets the error bit, so the gate needs no state of its own. It
+passes that edge and its falling half, so the logic uses one of the host's two trailing edges and the
+second is margin.
+
+The reset release is synchronised inside the gated domain. rst_n AND por_n clears both release flops
+asynchronously, a low second flop holds the gate open, and two gated edges release the other 19 flops.
+Nothing but the gate's own latch therefore sees a free-running clock between frames, and no flop runs on
+the ungated clock. The host must give two edges after reset is released before the first frame.
+
+sdo comes from a falling-edge flop that loads the bit selected by the count after each rising edge. On
+the trailing edge it loads the next frame's first bit (the error bit), so that bit is on sdo as soon as
+csb falls, and sdo is gated low by csb between frames. Code and error change only on the trailing
+edge, so the status shifted out is the one that stood when csb fell.
+
+The kit's cells are not copied into the project. A deck that instantiates trim_ctrl under signoff gets
+the used cells' subcircuits from signoff itself (the run folder's cells.spice holds them beside
+trim_ctrl), so the configuration needs no [spice] include. For a deck run by hand, ``make netlists``
+also writes build/gen/trim_ctrl_cells.spice with the used cells extracted from the kit. Including the
+whole standard-cell file instead costs nothing measurable: a plain ngspice .op with the tt models took
+12.5 s with the whole file and 12.8 s with the extracted cells, both set by the models.
+
+benches/blk_logic.sp runs the cell on transistors at dvdd through 1 Ohm, inputs through 50 Ohm with 2 ns
+edges: reset, two edges to release it, one write frame of 10110 (-10) at 20 MHz with its two trailing
+edges, then a free-running 20 MHz clock with csb high, whose dvdd current must stay at or below 1 uA.
+The table below gives the code read back and that current over eight periods, with the ngspice time of
+the 1.4 us run (``signoff sim signoff/cravix.toml blk_logic --corner C``, 2026-12-25, one corner a call,
+because signoff refuses a deck that does not use {vdd} over corners that set it).
+
+=======  ===========  ========================  ============
+Corner   Code loaded  dvdd between frames (uA)  Run time (s)
+=======  ===========  ========================  ============
+tt       -10          0.178                     99
+ss_cold  -10          0.116                     93
+ff_hot   -10          0.463                     87
+=======  ===========  ========================  ============
+
+The step is held to 0.25 ns, because at 1 ns a flop can miss a shift.
+
 2. Design failures
 ------------------
 
@@ -668,6 +717,20 @@ circuit's own; only the starting guess changes. The failing dc point then conver
 (deck run by hand with sign-off's start-up file), and the clean-clone runs of the README found every
 operating point. The benches that ramp AVDD from 0 V (tran, powerup, dip, linestep, iq) start from the
 trivial point and were left alone.
+
+2.33 Gate-level bench with no code port
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first synthesis script split every port into bits (``splitnets -ports``), so the netlist had five
+escaped ports named code[0] to code[4], which the testbench's implicit connection cannot bind. The script
+now keeps the bus, and gen_spice.py maps its bits to the pins code4 to code0.
+
+2.34 Transistor-level bench with no code figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first blk_logic deck decoded the code in a .meas param with round(), which ngspice's measure
+expressions do not know, so code_loaded failed after a 100 s run although every output bit was right.
+A B source now sums the bits with u() and the measure reads it.
 
 3. Seen and not acted on
 ------------------------

@@ -1,0 +1,2 @@
+module trim_ctrl(clk);
+  input clk;
