@@ -346,6 +346,69 @@ The bias branch of the sinks was split at the same time (failure 25): ncb comes 
 diode alone, and nsp from a tenth of a P_U into two diodes of its own, so ncb holds its value down to an
 AVDD of 3 V and a fast supply edge no longer moves the sinks' cascode gate.
 
+1.15 Trim level shifters
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+trim_ls carries the five code bits from dvdd to AVDD. Each bit is a latch of two 5 V PMOS loads (W=0.42
+L=2) over a 5 V NMOS input pair (W=2 L=0.5). The pair is driven by the code bit and by its complement from
+a 1.8 V inverter on dvdd. These inverters are the only 1.8 V devices in the cell. The loads are kept weak
+because the input pair sees only 1.62 V of gate drive at ss_cold against an NMOS threshold near 0.9 V, so
+it must win against a fully-on load with little overdrive. Each latch node drives a 5 V inverter, and the
+inverters drive sel and selb, so the switch gates (up to 50 fF) never load the latch. Bit 4 takes its
+outputs from the opposite latch nodes, which gives offset binary with no extra gate.
+
+The pair's sources share a tail NMOS gated by run. While the detector holds, the tail is off and a
+pull-down on nb, gated by hold, sets every latch to the code-0 state, so neither the latch's power-up
+state nor the inputs can choose the code. Once switched, a latch draws no current: the AVDD current at
+code 0 and at code +10 differs by less than 0.5 nA.
+
+1.16 dvdd detector
+~~~~~~~~~~~~~~~~~~
+
+The detector runs from AVDD and holds the logic in reset and the shifters at code 0 until dvdd has been
+above its trip for about 20 us. A PMOS diode and 32 segments of 250 kOhm (res_high_po W=0.35 L=250) set a
+reference of 0.46 uA at tt. A half copy of it loads det, which is pulled down by a sense NMOS (W=0.42
+L=20) with its gate on dvdd and 250 kOhm in its source. The trip is the sense device's threshold plus its
+overdrive plus the drop on the source resistor. Because the device is long and narrow, its overdrive grows
+at ff_hot (more reference current, lower mobility) about as fast as its threshold falls, and the static
+trip spans 38 mV over the three corners. An L=2 sense device tripped at 1.04 to 1.11 V, its threshold
+alone (runs by hand, 2026-12-25). A 1/12 copy of the reference is added to the load until det falls, which
+gives 30 to 70 mV of hysteresis. dvdd reaches only gates, the five input inverters and the por_n pull-up,
+so it carries leakage alone.
+
+Once det has fallen, a 40 nA copy of the reference charges 0.3 pF of 5 V gate (the timer), and a Schmitt
+trigger on the timer drives hold and, through an inverter, run. The timer is held empty while dvdd is
+below the trip or while AVDD is below about 3 V (alow, section 2.34). hold drives the latches' pull-downs,
+the tails (through run) and por_n. por_n is pulled low by a 5 V NMOS and pulled up to dvdd by a 5 V PMOS
+in its own n-well on dvdd, whose gate swings to AVDD while it is off. That PMOS has 1.62 V of gate drive
+at ss_cold once released, enough for the few fF of cell inputs, and neither device carries current once
+por_n has settled.
+
+The release window is 1.3 to 1.55 V. Below about 1.3 V the 1.8 V cells cannot be trusted to hold a reset
+at ff_hot, and the upper bound leaves 70 mV below the 1.62 V floor of dvdd for AVDD, temperature and ramp
+rate. The timer adds about 30 mV on a ramp of 1 ms. Away from the three corners, the release rose to
+1.527 V at ss, 0 C, AVDD 5.25 V, and the hold level stayed at or above 1.361 V (ss, 70 C, AVDD 4.75 V),
+both from blk_ls run by hand.
+
+The blk_ls bench gave the following figures (``signoff sim signoff/cravix.toml blk_ls --corner tt``,
+``ss_cold`` and ``ff_hot``, schematic, 2026-12-25).
+
+=========================================== ========= ========= =========
+Figure                                      tt        ss_cold   ff_hot
+=========================================== ========= ========= =========
+Static trip, rising dvdd (V)                1.428     1.446     1.466
+por_n release, dvdd ramp of 1 ms (V)        1.460     1.479     1.497
+Reset again, dvdd ramp of 1 ms (V)          1.359     1.380     1.433
+Delay from trip to release (us)             17.7      20.2      15.3
+Held after AVDD reaches 95% in 20 us (us)   12.2      14.9      9.1
+AVDD current, static (uA)                   0.734     0.622     1.019
+dvdd current, static (nA)                   0.014     0.010     0.095
+Worst shifter delay, 50 fF (ns)             2.2       2.8       1.9
+=========================================== ========= ========= =========
+
+In both power-up orders, with the latches seeded at code -1 or the flops' stand-in at code -1, every output
+stayed within 0.2 mV of code 0 wherever the bench checks it.
+
 2. Design failures
 ------------------
 
@@ -668,6 +731,27 @@ circuit's own; only the starting guess changes. The failing dc point then conver
 (deck run by hand with sign-off's start-up file), and the clean-clone runs of the README found every
 operating point. The benches that ramp AVDD from 0 V (tran, powerup, dip, linestep, iq) start from the
 trivial point and were left alone.
+
+2.33 Keeper on the release timer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first timer drove hold through a plain inverter, with a weak PMOS (W=0.42 L=4) from AVDD onto the
+timer, gated by hold, to give por_n a clean edge. The inverter's NMOS began to conduct as soon as the
+timer passed its threshold, near 0.8 V and still in the MOS capacitor's depletion range, so hold sagged,
+the keeper turned on and finished the charge. The release came 0.76 us after the trip instead of about
+20 us (blk_ls run by hand, tt). Fix: no feedback goes back onto the timer, and a Schmitt trigger between
+the timer and hold gives the clean edge.
+
+2.34 Release timer run out on a slow AVDD ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With dvdd first and AVDD rising in 2 ms, the timer started as soon as the reference carried current and
+ran out with AVDD near 1.2 V. hold had followed AVDD only to 0.72 V, where the por_n pull-down could not
+beat the pull-up, so por_n never went low. The flops' stand-in kept code -1, and the shifters took it
+once released (ls_code0_slow_avdd_v 5.0 V at tt; ss_cold, ff_hot and the 20 us ramp passed; blk_ls run
+by hand, 2026-12-25). Fix: alow, an NMOS (W=1 L=1) on the middle of the reference string against a 40 nA
+copy, keeps the timer empty until AVDD is near 3 V. hold is then at AVDD, well above both thresholds, for
+the whole delay. The same case now stays within 6 uV of code 0 at every corner.
 
 3. Seen and not acted on
 ------------------------
