@@ -10,9 +10,9 @@
 * The detector draws its current from AVDD. dvdd feeds only gates, the input inverters and the por_n
 * pull-up, so it carries leakage alone once static.
 
-* reference branch, about 0.45 uA
-xpref pref pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of the detector's mirrors
-xrref01 pref rref_1 vee sky130_fd_pr__res_high_po w=0.35 l=250 $ 32 x 250 kOhm: 0.45 uA at tt
+* reference branch, about 0.4 uA
+xpref pref pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=20: strong inversion, matches its load
+xrref01 pref rref_1 vee sky130_fd_pr__res_high_po w=0.35 l=250 $ 32 x 250 kOhm: 0.4 uA at tt
 xrref02 rref_1 rref_2 vee sky130_fd_pr__res_high_po w=0.35 l=250
 xrref03 rref_2 rref_3 vee sky130_fd_pr__res_high_po w=0.35 l=250
 xrref04 rref_3 rref_4 vee sky130_fd_pr__res_high_po w=0.35 l=250
@@ -47,16 +47,19 @@ xrref32 rref_31 vee vee sky130_fd_pr__res_high_po w=0.35 l=250
 
 * sense device and its load
 * The sense device is long and narrow so that its overdrive rises at ff_hot as fast as its threshold
-* falls, and 250 kOhm of source resistor lifts the trip to about 1.45 V.
+* falls, and 250 kOhm of source resistor lifts the trip to about 1.42 V.
 xsense det dvdd sdeg vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 1/48: trip flat over the corners
 xrdeg sdeg vee vee sky130_fd_pr__res_high_po w=0.35 l=250 $ +0.07 V of trip
-xpload1 pload pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series: half the reference
-xpload2 det pref pload avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same unit, in series
+xpload1 pload pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series: half the reference
+xpload2 det pref pload avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same unit, in series
 
 * hysteresis
 * The extra load current is switched off once det falls, so the falling trip is below the rising one.
-xphys1 phys pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/12 of the reference
-xphys2 det good phys avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum size
+xphys phys_1 pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series: about 1/10 of the reference
+xphysb phys_2 pref phys_1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same unit, in series
+xphysc phys_3 pref phys_2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same unit, in series
+xphysd phys pref phys_3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same unit, in series
+xphysw det good phys avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum size
 
 * det to good and bad
 xpgood good det avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=1: less crossover on a slow det
@@ -65,16 +68,22 @@ xpbad bad good avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=
 xnbad bad good vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: two gates to drive
 
 * AVDD level
-* alow is high until the middle of the reference string passes an NMOS threshold, near AVDD = 3 V. It
-* keeps the timer empty, so a slow AVDD ramp cannot run out the delay before por_n can be pulled low.
-xpalow alow pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 40 nA at tt
-xnalow alow rref_16 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near its own threshold
+* alow is high until 20/32 of pref passes an NMOS threshold, at AVDD = 2.1-2.6 V. It keeps the timer
+* empty, so a slow AVDD ramp cannot run out the delay before por_n can be pulled low.
+xpalow alow_1 pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series: about 40 nA at tt
+xpalowb alow_2 pref alow_1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same unit, in series
+xpalowc alow_3 pref alow_2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same unit, in series
+xpalowd alow pref alow_3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same unit, in series
+xnalow alow rref_12 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near its own threshold
 
 * release timer
-* A copy of the reference charges the timer from 0 V once dvdd is good and AVDD is above 3 V, so both
+* A copy of the reference charges the timer from 0 V once dvdd is good and AVDD is above about 2.4 V, so both
 * power-up orders start the same delay. The timer is emptied at once when dvdd falls below the trip.
-xptime1 ptime pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 40 nA at tt
-xptime2 timer bad ptime avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum size
+xptime ptime_1 pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series: about 40 nA at tt
+xptimeb ptime_2 pref ptime_1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same unit, in series
+xptimec ptime_3 pref ptime_2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same unit, in series
+xptimed ptime pref ptime_3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same unit, in series
+xptimew timer bad ptime avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum size
 xnclow timer alow vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 0.3 pF in ns
 xnclear timer bad vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 0.3 pF in ns
 xctime vee timer vee vee sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.3 pF gate: about 20 us at tt

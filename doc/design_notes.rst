@@ -366,29 +366,32 @@ code 0 and at code +10 differs by less than 0.5 nA.
 ~~~~~~~~~~~~~~~~~~
 
 The detector runs from AVDD and holds the logic in reset and the shifters at code 0 until dvdd has been
-above its trip for about 20 us. A PMOS diode and 32 segments of 250 kOhm (res_high_po W=0.35 L=250) set a
-reference of 0.46 uA at tt. A half copy of it loads det, which is pulled down by a sense NMOS (W=0.42
-L=20) with its gate on dvdd and 250 kOhm in its source. The trip is the sense device's threshold plus its
-overdrive plus the drop on the source resistor. Because the device is long and narrow, its overdrive grows
-at ff_hot (more reference current, lower mobility) about as fast as its threshold falls, and the static
-trip spans 38 mV over the three corners. An L=2 sense device tripped at 1.04 to 1.11 V, its threshold
-alone (runs by hand, 2026-12-25). A 1/12 copy of the reference is added to the load until det falls, which
-gives 30 to 70 mV of hysteresis. dvdd reaches only gates, the five input inverters and the por_n pull-up,
-so it carries leakage alone.
+above its trip for about 20 us. A PMOS diode (W=1 L=20) and 32 segments of 250 kOhm (res_high_po W=0.35
+L=250) set a reference of about 0.4 uA at tt. Two of the same PMOS in series load det with half of it, and
+a sense NMOS (W=0.42 L=20) with its gate on dvdd and 250 kOhm in its source pulls det down. The trip is
+the sense device's threshold plus its overdrive plus the drop on the source resistor. Because the device
+is long and narrow, its overdrive grows at ff_hot (more reference current, lower mobility) about as fast
+as its threshold falls, and the static trip spans 24 mV over the three corners. An L=2 sense device
+tripped at 1.04 to 1.11 V, its threshold alone (runs by hand, 2026-12-25). The diode and the load are at
+L=20 so that they run in strong inversion and match (section 2.35). A copy of about 1/10 of the reference
+is added to the load until det falls, which gives 70 to 90 mV of hysteresis. dvdd reaches only gates, the
+five input inverters and the por_n pull-up, so it carries leakage alone.
 
 Once det has fallen, a 40 nA copy of the reference charges 0.3 pF of 5 V gate (the timer), and a Schmitt
 trigger on the timer drives hold and, through an inverter, run. The timer is held empty while dvdd is
-below the trip or while AVDD is below about 3 V (alow, section 2.34). hold drives the latches' pull-downs,
-the tails (through run) and por_n. por_n is pulled low by a 5 V NMOS and pulled up to dvdd by a 5 V PMOS
-in its own n-well on dvdd, whose gate swings to AVDD while it is off. That PMOS has 1.62 V of gate drive
-at ss_cold once released, enough for the few fF of cell inputs, and neither device carries current once
-por_n has settled.
+below the trip, and while AVDD is below 2.1 to 2.6 V (alow, section 2.34). hold drives the latches'
+pull-downs, the tails (through run) and por_n. por_n is pulled low by a 5 V NMOS and pulled up to dvdd by
+a 5 V PMOS in its own n-well on dvdd, whose gate swings to AVDD while it is off. That PMOS has 1.62 V of
+gate drive at ss_cold once released, enough for the few fF of cell inputs, and neither device carries
+current once por_n has settled.
 
 The release window is 1.3 to 1.55 V. Below about 1.3 V the 1.8 V cells cannot be trusted to hold a reset
-at ff_hot, and the upper bound leaves 70 mV below the 1.62 V floor of dvdd for AVDD, temperature and ramp
-rate. The timer adds about 30 mV on a ramp of 1 ms. Away from the three corners, the release rose to
-1.527 V at ss, 0 C, AVDD 5.25 V, and the hold level stayed at or above 1.361 V (ss, 70 C, AVDD 4.75 V),
-both from blk_ls run by hand.
+at ff_hot, and the upper bound leaves 70 mV below the 1.62 V floor of dvdd for AVDD, temperature, mismatch
+and ramp rate. The timer adds about 30 mV on a ramp of 1 ms. The trip follows the reference current, so it
+moves with AVDD: away from the three corners the release ranged from 1.381 V (ff, 70 C, AVDD 4.75 V) to
+1.510 V (ss, 0 C, AVDD 5.25 V), and the hold level stayed at or above 1.271 V (ff, 70 C, AVDD 4.75 V). Six
+mismatch samples spread the release over 6 mV at ss_cold and 13 mV at ff_hot. These figures are from
+blk_ls run by hand.
 
 The blk_ls bench gave the following figures (``signoff sim signoff/cravix.toml blk_ls --corner tt``,
 ``ss_cold`` and ``ff_hot``, schematic, 2026-12-25).
@@ -396,12 +399,12 @@ The blk_ls bench gave the following figures (``signoff sim signoff/cravix.toml b
 =========================================== ========= ========= =========
 Figure                                      tt        ss_cold   ff_hot
 =========================================== ========= ========= =========
-Static trip, rising dvdd (V)                1.428     1.446     1.466
-por_n release, dvdd ramp of 1 ms (V)        1.460     1.479     1.497
-Reset again, dvdd ramp of 1 ms (V)          1.359     1.380     1.433
-Delay from trip to release (us)             17.7      20.2      15.3
-Held after AVDD reaches 95% in 20 us (us)   12.2      14.9      9.1
-AVDD current, static (uA)                   0.734     0.622     1.019
+Static trip, rising dvdd (V)                1.411     1.429     1.405
+por_n release, dvdd ramp of 1 ms (V)        1.443     1.461     1.436
+Reset again, dvdd ramp of 1 ms (V)          1.336     1.360     1.319
+Delay from trip to release (us)             17.6      20.0      15.4
+Held after AVDD reaches 95% in 20 us (us)   11.7      14.4      8.2
+AVDD current, static (uA)                   0.666     0.565     0.812
 dvdd current, static (nA)                   0.014     0.010     0.095
 Worst shifter delay, 50 fF (ns)             2.2       2.8       1.9
 =========================================== ========= ========= =========
@@ -747,11 +750,21 @@ the timer and hold gives the clean edge.
 
 With dvdd first and AVDD rising in 2 ms, the timer started as soon as the reference carried current and
 ran out with AVDD near 1.2 V. hold had followed AVDD only to 0.72 V, where the por_n pull-down could not
-beat the pull-up, so por_n never went low. The flops' stand-in kept code -1, and the shifters took it
-once released (ls_code0_slow_avdd_v 5.0 V at tt; ss_cold, ff_hot and the 20 us ramp passed; blk_ls run
-by hand, 2026-12-25). Fix: alow, an NMOS (W=1 L=1) on the middle of the reference string against a 40 nA
-copy, keeps the timer empty until AVDD is near 3 V. hold is then at AVDD, well above both thresholds, for
-the whole delay. The same case now stays within 6 uV of code 0 at every corner.
+beat the pull-up, so por_n never went low. The flops' stand-in kept code -1, and the shifters took it once
+released (ls_code0_slow_avdd_v 5.0 V at tt; ss_cold, ff_hot and the 20 us ramp passed; blk_ls run by hand,
+2026-12-25). Fix: alow, an NMOS (W=1 L=1) on a tap at 20/32 of the reference string against a 40 nA copy,
+keeps the timer empty until AVDD is 2.1 to 2.6 V. hold is then at AVDD, well above both thresholds, for
+the whole delay. The same case now stays within 25 uV of code 0 at every corner.
+
+2.35 Detector trip spread by mirror mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first detector had its reference diode and the sense load at W=1 L=4, in weak inversion at 0.46 uA.
+Their threshold mismatch moved the load current by several percent, and the release with it: eight
+mismatch samples at ff_hot gave 1.504 to 1.569 V, two of them above the 1.55 V bound, and eight at ss_cold
+1.476 to 1.516 V (blk_ls run by hand with mismatch on, 2026-12-25). Fix: diode and load at W=1 L=20, in
+strong inversion with five times the area, and the smaller copies (hysteresis, timer, alow) as four W=0.42
+L=20 devices in series. The same samples then spread over 6 mV (ss_cold) and 13 mV (ff_hot).
 
 3. Seen and not acted on
 ------------------------
