@@ -45,7 +45,7 @@ The design's files are listed below.
 | folder | content |
 |---|---|
 | blocks/ | one hand-designed SPICE subcircuit a block (ref_core, iref_gen, ea_fc, reg_vreset, reg_vcc, bias_mirror, trim_ls) and the top level cravix.spice; ea_fc, reg_vreset, reg_vcc and ref_core are typed out by the scripts blocks/gen_*.py beside them |
-| benches/ | plain ngspice decks, one a sign-off bench (among them powerup, dip and linestep for supply ramps, dips and steps), three block benches (blk_*.sp), the core bench, zout (VRESET's output impedance) and the datasheet's curve decks (curve_*.sp); loop_top.spice and ea_fc_open.spice are typed out by gen_loop_top.py and gen_ea_fc.py; plots.py draws the datasheet's curves |
+| benches/ | plain ngspice decks, one a sign-off bench (among them powerup, dip and linestep for supply ramps, dips and steps), four block benches (blk_*.sp), the core bench, zout (VRESET's output impedance) and the datasheet's curve decks (curve_*.sp); loop_top.spice and ea_fc_open.spice are typed out by gen_loop_top.py and gen_ea_fc.py; plots.py draws the datasheet's curves |
 | layout/ | ref_core.tcl, the Magic script that draws the reference core, and plot_core.py, its picture |
 | model/ | cravix.va, the Verilog-A model of the whole IP (OpenVAF), and fit.py, which fits it from block runs, compares it with the transistors and sweeps it |
 | signoff/ | cravix.toml (the whole circuit), ref_core.toml (the drawn core), crossings.toml (the one-die budget at the crossings), sweep/crossings_sweep.toml (make crossings), the locked limits (an unchanged copy) and pending |
