@@ -29,8 +29,8 @@ Bir2 0 ir_vcc I = {iref}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrac
 Bib1 ib_ea1 0 I = {iref/5}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
 Bib2 ib_ea2 0 I = {iref/5}*v(en)*({irtrack}*{runit_tt}*(-i(vrsense)) + 1 - {irtrack})
 
-* VRESET regulator, vfb wire opened by a double-injection probe
-xrr a_rr 0 ir_reset vr_reset vfb_reset gate_reset vreset reg_vreset
+* VRESET regulator at code 0, vfb wire opened by a double-injection probe
+xrr a_rr 0 ir_reset vr_reset vfb_reset gate_reset vreset a_rr 0 0 0 0 0 a_rr a_rr a_rr a_rr reg_vreset
 Vpr1 vfb_reset vfb_reset_ea DC 0 AC 0
 Ipr1 0 vfb_reset_ea DC 0 AC 0
 xea1 a_ea1 0 vfb_reset_ea vr_reset gate_reset ib_ea1 ea_fc

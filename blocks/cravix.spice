@@ -14,8 +14,10 @@ xiref avdd vee e_a e_b e_c r1p vee r2p e_c pb pbc r1p r2p iref_gen
 xbm avdd vee pb pbc ir_reset ir_vcc ir_vdd ir_vccc ib_ea1 ib_ea2 ib_ea3 ib_ea4 vref ib0 ib1 bias_mirror
 
 * ---- VRESET regulator
-* vfb goes to the error amplifier's non-inverting input because the pass device inverts.
-xrr avdd vee ir_reset vr_reset vfb_reset gate_reset vreset reg_vreset
+* vfb goes to the error amplifier's non-inverting input because the pass device inverts. The select
+* lines sit on the rails at code 0 (sel = 1 0 0 0 0, selb = 0 1 1 1 1) until the trim level shifters
+* drive them.
+xrr avdd vee ir_reset vr_reset vfb_reset gate_reset vreset avdd vee vee vee vee vee avdd avdd avdd avdd reg_vreset
 xea1 avdd vee vfb_reset vr_reset gate_reset ib_ea1 ea_fc
 
 * ---- VCC regulator

@@ -64,7 +64,8 @@ sits well above the loop's unity gain and the 100 nF output stays the one domina
 follower with a 350 kOhm pull-up from AVDD drives the pass gate (the remedy of review R8). With no ibias
 the load and the pull-up hold the pass gate at AVDD.
 
-The vr filter is 2 MOhm between the R0 node and vr with 50 pF of MIM on vr (pole about 1.6 kHz). No DC
+The vr filter is 2 MOhm between the R0 node (for VRESET, the trim tap of section 1.15) and vr with
+50 pF of MIM on vr (pole about 1.6 kHz). No DC
 current flows in the filter resistor because vr feeds only the EA's gate. 20 pF more sit on the R0 node
 (review R2).
 
@@ -95,7 +96,8 @@ for line, wire loads included, and gives each of the four loop wires a second ne
 (cravix_loop). The current-limit loop closes inside ea_fc, so blocks/gen_ea_fc.py also writes
 benches/ea_fc_open.spice, the same lines with the wire from the sense node to the follower's gate brought
 out, and gen_loop_top.py writes cravix_limit, the top level with both error amplifiers replaced by that
-copy. Each script is committed beside its output, and signoff's rebuilt check holds the two equal.
+copy. The third copy, cravix_trim, turns the nets that carry reg_vreset's trim code into ports (a table
+in the script, as for the loop wires), so the trim bench can drive them. Each script is committed beside its output, and signoff's rebuilt check holds the two equal.
 
 1.7 Drawn reference core
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -187,7 +189,7 @@ tt``, 2026-12-24). ``make model CORNER=...`` prints them for any corner.
      - IB0 / (6 IREF), pin 0.27-4.47 V
    * - k_r0, stack_reset
      - 1.000000, 2.000000
-     - v(ir) / (I 53 R_u), VRESET / vfb
+     - v(tap16) / (I 53 R_u), VRESET / vfb
    * - vos_reset, _tc1, _tc2, _sv
      - 2.210 mV, 4.46e-5 V/K, 4.2e-8 V/K2, 6.19e-4 V/V
      - vfb - vr
@@ -345,6 +347,80 @@ prints the largest move of VREF, IB0 and IB1 after each edge. Rows of the projec
 The bias branch of the sinks was split at the same time (failure 25): ncb comes from one P_U into its
 diode alone, and nsp from a tenth of a P_U into two diodes of its own, so ncb holds its value down to an
 AVDD of 3 V and a fast supply edge no longer moves the sinks' cascode gate.
+
+1.15 Trim of R0
+~~~~~~~~~~~~~~~
+
+R0 is a ladder of 32 taps, and a binary tree of PMOS switches picks the tap that feeds the vr filter.
+The trim code is offset binary u = t + 16 on the select lines, so code 0 (u = 16) takes tap16, which
+sits at exactly 53 unit segments from VEE, the untrimmed R0, and VRESET at code 0 is what it was before
+the trim. ir is the ladder's top (tap31). The taps are spaced by seven unit segments in parallel, 1/7
+of a unit or 1/371 of R0 (0.270%). Sixteen such steps are not a whole number of units, so five more
+steps without taps sit under tap0, and the 21 steps from the top of the 50-unit string to tap16 make
+exactly 3 units. The ladder holds 50 + 36 x 7 = 302 unit segments, against 53 before.
+
+A fine step made of whole unit segments keeps the ratio exact. The kit's res_high_po is a body term
+(325 Ohm/sq at tt, 370 at high passives) in series with one head term (345.8 Ohm um divided by the width,
+about 220 Ohm at w=1.41, 4.4% of a unit). A short segment of the same width for 1/7 unit (l about 1.9)
+would carry its own head, about 30% of its value, so its ratio to the unit would move by several
+percent with the sheet spread and with the two terms' temperature coefficients. Parallel units have no
+such term. An eighth of a unit would also put tap16 on a whole unit (16 steps are 2 units), but its LSB
+of 0.236% left the top of the range at +3.52% at tt against the +3.5% bound (failure 2.33).
+
+Each tree level decodes one bit: the switch to the upper half (bit set) has gate selb_i, the switch
+to the lower half gate sel_i. The 62 switches are pfet_g5v0d10v5 W=10 L=0.5 in one n-well of their own
+tied to ir, so the body sits 0 to 0.11 V above the source and the threshold is not lifted. At ss, 0 C an
+on-switch is 3.6 kOhm (VSG 1.35 V, one device run by hand), so the five in series are under
+20 kOhm, 1% of the 2 MOhm filter resistor. No DC current flows through the tree, because the filter ends on a gate, so the
+on-resistance adds no error and the tap order makes the code monotonic by construction. With the
+select lines tied to code 0, the highest VRESET of the dc bench at tt went from 2.717479 V to
+2.717462 V and the highest noise of the noise bench from 76.77 to 76.54 uVrms (tt, schematic). One
+millisecond after a 1 us supply ramp at ss_cold, 0 C, 4.75 V, VRESET is 2.6999 V against 2.7015 V
+before and 2.7076 V once settled, so vr starts slightly later through the tree, and the startup row
+still holds (tran bench).
+
+The trim bench (benches/trim.sp) runs the top level (cravix_trim, with the select lines as ports) and
+drives the select lines from its own sources with 2 ns edges. The table below gives its figures at the
+three corners (``signoff sim signoff/cravix.toml trim --corner X``, 2026-12-25, schematic with the
+reference core extracted). The nominal LSB is 0.25% of VRESET at code 0. Settling is vr's distance from
+its final value 1 ms after a jump from -16 to +15 and back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VRESET at -16, 0, +15 (V)
+     - 2.6010, 2.7175, 2.8269
+     - 2.5915, 2.7078, 2.8170
+     - 2.5883, 2.7040, 2.8124
+   * - LSB (trim_lsb, % of code 0)
+     - 0.2681
+     - 0.2686
+     - 0.2674
+   * - smallest, largest step (LSB)
+     - 1.072, 1.073
+     - 1.074, 1.075
+     - 1.069, 1.070
+   * - range (%)
+     - -4.289 to +4.023
+     - -4.296 to +4.030
+     - -4.277 to +4.011
+   * - vr settling after 1 ms (mV)
+     - 0.020
+     - 0.092
+     - 0.002
+   * - code 0 repeated (uV)
+     - 0
+     - 0
+     - 0
+   * - run time (s)
+     - 80
+     - 77
+     - 63
 
 2. Design failures
 ------------------
@@ -668,6 +744,26 @@ circuit's own; only the starting guess changes. The failing dc point then conver
 (deck run by hand with sign-off's start-up file), and the clean-clone runs of the README found every
 operating point. The benches that ramp AVDD from 0 V (tran, powerup, dip, linestep, iq) start from the
 trivial point and were left alone.
+
+2.33 Trim range short of +3.5% with steps of an eighth of a unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ladder used eight unit segments in parallel a step, so that the 16 steps under the code-0 tap
+made exactly 2 units. Its ratio LSB is 1/424 of R0 (0.236%), and 15 steps give +3.54% at the tap.
+VRESET moves, in ratio, about 0.5% less than the tap (LSB 0.2346% against 0.2358%), so the trim bench
+gave +3.520% at tt for code +15, 0.02% above the +3.5% bound of trim_range_high. Fix: seven
+units in parallel a step (0.270%) with five untapped steps under tap0 (section 1.15). The range is now
+-4.29% to +4.02% at tt.
+
+2.34 Trim bench figures at six digits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench first kept each operating point in an ngspice list variable, which holds a value to six
+digits (10 uV on VRESET), and compose built the vector back from that list; the vector came out with 20
+elements for 33 values, so the steps read -13.7 to 86.7 LSB. A ">" in a .control expression was also
+taken as an output redirection. Fix: each result is copied into the const plot, which outlives the
+operating points' plots, at full precision, and the larger of two values is taken as
+(a + b + |a - b|)/2.
 
 3. Seen and not acted on
 ------------------------

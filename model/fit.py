@@ -20,6 +20,7 @@ T_NOM = 27.0             # C, reference temperature of every fitted law
 VDD_NOM = 5.0            # V
 N_R1, N_R2, N_R0, N_RVCC, N_R3 = 74, 4, 53, 55, 25
 N_IB = 6                 # units of IREF in each column sink
+CODE_ZERO = "avdd 0 0 0 0 0 avdd avdd avdd avdd"   # reg_vreset select lines at code 0, sel4..0 selb4..0
 AREA_C = 8               # Q_c : Q_b emitter ratio
 N_RESET, N_VCC = 2, 3    # diodes in each stack
 K_BOLTZ_Q = 8.617333262e-5   # V/K
@@ -183,7 +184,7 @@ def ref_deck(env):
              " bias_mirror",
              "cw_pb pb 0 0.25p", "cw_pbc pbc 0 0.25p",
              "* copies into the blocks they feed: the regulators with their pass devices off",
-             "vm_r0 ir_reset r0top dc 0", "xrr avdd 0 r0top vr_r vfb_r avdd out_r reg_vreset",
+             "vm_r0 ir_reset r0top dc 0", "xrr avdd 0 r0top vr_r vfb_r avdd out_r " + CODE_ZERO + " reg_vreset",
              "rout_r out_r 0 1meg",
              "vm_rvcc ir_vcc rvtop dc 0", "xrc avdd 0 rvtop vr_c vfb_c avdd out_c reg_vcc",
              "rout_c out_c 0 1meg",
@@ -224,7 +225,7 @@ def reg_deck(env, feeds):
         conditions.append((temp, [("vsup", vdd), ("iir_r", i_reset), ("iir_c", i_vcc),
                                   ("iea_r", i_ea1), ("iea_c", i_ea2),
                                   ("iload_r", load), ("iload_c", load)]))
-    body = ["let v_avdd = v(avdd)", "let v_r0 = v(ir_r)", "let v_vr = v(vr_r)",
+    body = ["let v_avdd = v(avdd)", "let v_r0 = v(xrr.tap16)", "let v_vr = v(vr_r)",
             "let v_vfb = v(vfb_r)", "let v_out = v(vreset)", "let v_gate = v(gate_r)",
             "let v_r0_c = v(ir_c)", "let v_vr_c = v(vr_c)", "let v_vfb_c = v(vfb_c)",
             "let v_out_c = v(vcc)", "let v_gate_c = v(gate_c)",
@@ -233,7 +234,7 @@ def reg_deck(env, feeds):
              *header_lines(env),
              "vsup avdd_s 0 dc 5", "rsup avdd_s avdd 1",
              "iir_r 0 ir_r dc 5u", "iea_r ib_r 0 dc 5u",
-             "xrr avdd 0 ir_r vr_r vfb_r gate_r vreset reg_vreset",
+             "xrr avdd 0 ir_r vr_r vfb_r gate_r vreset " + CODE_ZERO + " reg_vreset",
              "xea1 avdd 0 vfb_r vr_r gate_r ib_r ea_fc",
              "iir_c 0 ir_c dc 5u", "iea_c ib_c 0 dc 5u",
              "xrc avdd 0 ir_c vr_c vfb_c gate_c vcc reg_vcc",

@@ -16,6 +16,13 @@ LOOP_WIRES = [
     ("xiref", 11, "r1p", "r1p_sense"),
     ("xiref", 12, "r2p", "r2p_sense"),
 ]
+# reg_vreset's select lines: pin, rail at code 0 in the top level, port of the trim copy
+TRIM_WIRES = [
+    ("xrr", 7, "avdd", "sel4"), ("xrr", 8, "vee", "sel3"), ("xrr", 9, "vee", "sel2"),
+    ("xrr", 10, "vee", "sel1"), ("xrr", 11, "vee", "sel0"), ("xrr", 12, "vee", "selb4"),
+    ("xrr", 13, "avdd", "selb3"), ("xrr", 14, "avdd", "selb2"), ("xrr", 15, "avdd", "selb1"),
+    ("xrr", 16, "avdd", "selb0"),
+]
 LIMIT_CELLS = [("xea1", "sn_reset", "sn_reset_gate"), ("xea2", "sn_vcc", "sn_vcc_gate"),
                ("xea3", "sn_vdd", "sn_vdd_gate"), ("xea4", "sn_vccc", "sn_vccc_gate")]
 
@@ -79,8 +86,33 @@ def test_limit_copy_swaps_only_the_amplifiers(opened):
         assert after == before[:-1] + [net, gate, "ea_fc_open"]
 
 
-def test_output_parses_into_the_two_copies(opened):
-    assert sorted(parse(opened)) == ["cravix_limit", "cravix_loop"]
+def test_trim_copy_brings_out_the_select_lines(opened):
+    original = body(logical_lines(TOP.read_text()), "cravix")
+    copy = body(logical_lines(opened), "cravix_trim")
+    assert len(copy) == len(original)
+
+    header = original[0].split()
+    assert copy[0].split() == [".subckt", "cravix_trim"] + header[2:] + [new for *_, new in TRIM_WIRES]
+    assert copy[-1] == ".ends cravix_trim"
+
+    changed = [(a.split(), b.split()) for a, b in zip(original[1:-1], copy[1:-1]) if a != b]
+    assert [before[0] for before, _ in changed] == ["xrr"]
+    before, after = changed[0]
+    breaks = [(before[0], i - 1, x, y) for i, (x, y) in enumerate(zip(before, after)) if x != y]
+    assert breaks == TRIM_WIRES
+
+
+def test_trim_copy_puts_each_select_line_on_its_own_pin(opened):
+    copy = parse(opened)["cravix_trim"]
+    regulator = copy.device("xrr")
+    assert regulator.model == "reg_vreset"
+    assert regulator.nodes[7:] == [new for *_, new in TRIM_WIRES]
+    for *_, new in TRIM_WIRES:
+        assert [d.name for d in copy.devices if new in d.nodes] == ["xrr"]
+
+
+def test_output_parses_into_the_three_copies(opened):
+    assert sorted(parse(opened)) == ["cravix_limit", "cravix_loop", "cravix_trim"]
 
 
 # ---- Missing or garbled input
@@ -106,6 +138,28 @@ def test_top_without_a_loop_wire_fails(tmp_path, instance, pin, net, new):
     assert f"expected {net}" in failing(source, tmp_path)
 
 
+@pytest.mark.parametrize("instance, pin, net, new", TRIM_WIRES[:1] + TRIM_WIRES[-1:])
+def test_top_with_a_select_line_off_its_rail_fails(tmp_path, instance, pin, net, new):
+    lines = TOP.read_text().splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == instance:
+            assert words[pin + 1] == net
+            words[pin + 1] = "elsewhere"
+            lines[number] = " ".join(words)
+    source = tmp_path / "top.spice"
+    source.write_text("\n".join(lines) + "\n")
+    assert f"{instance} pin {pin} is elsewhere, expected {net}" in failing(source, tmp_path)
+
+
+def test_top_with_the_old_regulator_ports_fails(tmp_path):
+    text = "\n".join(" ".join(line.split()[:8] + ["reg_vreset"]) if line.split()[:1] == ["xrr"] else line
+                     for line in TOP.read_text().splitlines())
+    source = tmp_path / "top.spice"
+    source.write_text(text + "\n")
+    assert "xrr pin 7 is reg_vreset, expected avdd" in failing(source, tmp_path)
+
+
 @pytest.mark.parametrize("instance, net", [("xrr", "vfb_reset"), ("xrc", "vfb_vcc"),
                                            ("xrd", "vfb_vdd"), ("xrx", "vfb_vccc")])
 def test_loop_net_with_no_driving_side_fails(tmp_path, instance, net):
@@ -117,7 +171,7 @@ def test_loop_net_with_no_driving_side_fails(tmp_path, instance, net):
     assert "no loop wire" in failing(source, tmp_path)
 
 
-@pytest.mark.parametrize("instance", ["xea1", "xiref"])
+@pytest.mark.parametrize("instance", ["xea1", "xiref", "xrr"])
 def test_duplicated_instance_fails(tmp_path, instance):
     lines = []
     for line in TOP.read_text().splitlines():
