@@ -5,7 +5,7 @@
 .include loop_top.spice
 .include board.spice
 
-.param vdd=5 iload=0 esr=0.01 vcol=2.5
+.param vdd=5 dvdd=1.8 iload=0 esr=0.01 vcol=2.5
 .param vr_v=0 vr_i=0 vc_v=0 vc_i=0
 
 * ---- Supply, board and loads
@@ -20,8 +20,9 @@ iload_x vccc 0 dc {iload}
 
 * ---- Top level, loop wires brought out
 * The VDD, VCCC and reference loops stay closed: their wires are joined by 0 V probes that never drive.
-xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 fb_r_a fb_c_a fb_d_a fb_x_a r1p_a r2p_a
+xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n fb_r_a fb_c_a fb_d_a fb_x_a r1p_a r2p_a
 + fb_r_b fb_c_b fb_d_b fb_x_b r1p_b r2p_b cravix_loop
+xhost dvdd clk csb sdi sdo rst_n 0 host_idle
 
 * Starting guesses for the operating point. From all-zero nodes the start-up latch (det, run) and the
 * pass devices' well switches leave Newton without a path: gmin and source stepping can fail and

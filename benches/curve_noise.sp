@@ -2,16 +2,17 @@
 * ==================================================================================================
 * curve_noise.sp: VRESET output noise density
 * ==================================================================================================
-.include ../blocks/cravix.spice
+.include loop_top.spice
 .include board.spice
 
-.param vdd=5 iload=0 esr=0.01 vcol=2.5
+.param vdd=5 dvdd=1.8 iload=0 esr=0.01 vcol=2.5
 
 * ---- Supply, board and loads
 vsup    avdd_s 0 dc {vdd} ac 1
 rsup    avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n cravix_held
+xhost   dvdd clk csb sdi sdo rst_n 0 host_idle
 
 * Starting guesses for the operating point. From all-zero nodes the start-up latch (det, run) and the
 * pass devices' well switches leave Newton without a path: gmin and source stepping can fail and

@@ -2,10 +2,10 @@
 * ==================================================================================================
 * curve_step.sp: load-step response of both regulators
 * ==================================================================================================
-.include ../blocks/cravix.spice
+.include loop_top.spice
 .include board.spice
 
-.param vdd=5 iload=0 esr=0.01 vcol=2.5
+.param vdd=5 dvdd=1.8 iload=0 esr=0.01 vcol=2.5
 .param istep=1m tedge=1u trise=100u tfall=500u tstop=700u
 
 * ---- Supply, board and loads
@@ -13,7 +13,8 @@
 vsup    avdd_s 0 dc {vdd}
 rsup    avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n cravix_held
+xhost   dvdd clk csb sdi sdo rst_n 0 host_idle
 
 * Starting guesses for the operating point. From all-zero nodes the start-up latch (det, run) and the
 * pass devices' well switches leave Newton without a path: gmin and source stepping can fail and

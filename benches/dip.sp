@@ -2,17 +2,18 @@
 * dip.sp: AVDD dip below the outputs, reverse current and wells
 * ==================================================================================================
 
-.include ../blocks/cravix.spice
+.include loop_top.spice
 .include board.spice
 
-.param vdd=5 iload=0 esr=0.01 vcol=2.5
+.param vdd=5 dvdd=1.8 iload=0 esr=0.01 vcol=2.5
 .param ramp=1u vdip=0 tdip=1.5m wdip=100u tedge=1u tback={tdip+2*tedge+wdip} tstop={tback+1.02m}
 
 * ---- Supply: ramp from 0, settle, then the dip, through 1 Ohm
 vsup    avdd_s 0 pwl(0 0 {ramp} {vdd} {tdip} {vdd} {tdip+tedge} {vdip} {tdip+tedge+wdip} {vdip} {tback} {vdd})
 rsup    avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n cravix_held
+xhost   dvdd clk csb sdi sdo rst_n 0 host_idle
 xboard  vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
 iload_r vreset 0 dc {iload}
 iload_c vcc 0 dc {iload}

@@ -1,10 +1,13 @@
 # ==============================================================================
-# gen_loop_top.py: top level copies for the loop, limit and trim benches
+# gen_loop_top.py: top level copies with the trim logic held in reset
 # ==============================================================================
-# Writes benches/loop_top.spice from blocks/cravix.spice. The loop benches need a probe in wires that
-# lie inside the top level, so this script copies the top level line for line, wire loads included,
-# and brings each of those wires out as two ports. The trim bench drives the trim code itself, so its
-# copy turns the nets that carry the code into ports.
+# Writes benches/loop_top.spice from blocks/cravix.spice. Benches whose runs never clock the trim logic
+# and hold it in reset use these copies: the logic's cell is replaced by its reset state (code 0 on the
+# shifters' inputs, sdo driven low), because its 65 cells as transistors make an operating point about
+# ten times slower and do nothing in such a run. cravix_held is the top level so; the loop benches need a
+# probe in wires inside the top level, so cravix_loop brings each of those wires out as two ports;
+# cravix_limit swaps in the amplifiers with their limit loop opened; cravix_trim brings the shifters'
+# code inputs out as ports for a bench to drive.
 # Run: python3 benches/gen_loop_top.py blocks/cravix.spice benches/loop_top.spice
 import sys
 
@@ -21,20 +24,10 @@ LOOP_WIRES = [
     ("xiref", 12, "r2p",       "r2p_sense"),      # reference loop P: R2's top to amplifier P (r2s)
 ]
 
-# cravix_trim: the trim code's wires become ports, so a bench can drive them.
-# Entries: instance, pin position after the name, net that must be there, port net that replaces it.
-TRIM_WIRES = [
-    ("xrr", 7,  "avdd", "sel4"),    # reg_vreset select lines, tied to code 0 in the top level
-    ("xrr", 8,  "vee",  "sel3"),
-    ("xrr", 9,  "vee",  "sel2"),
-    ("xrr", 10, "vee",  "sel1"),
-    ("xrr", 11, "vee",  "sel0"),
-    ("xrr", 12, "vee",  "selb4"),
-    ("xrr", 13, "avdd", "selb3"),
-    ("xrr", 14, "avdd", "selb2"),
-    ("xrr", 15, "avdd", "selb1"),
-    ("xrr", 16, "avdd", "selb0"),
-]
+# The trim logic's instance and its reset state: the code nets it drives, and sdo, low while it is held.
+LOGIC = ("xlogic", "trim_ctrl")
+CODE_NETS = ["code4", "code3", "code2", "code1", "code0"]
+HELD_SDO = "rheld_sdo sdo vee 1k"
 
 # cravix_limit: each error amplifier replaced by its copy with the current-limit loop opened
 # (benches/ea_fc_open.spice). Entries: instance, cell, opened cell, the two nets of its opened wire.
@@ -60,6 +53,26 @@ def top_level(lines):
     if inside or not body:
         sys.exit(f"gen_loop_top: no complete .subckt {TOP} in the top level")
     return body
+
+
+def hold_logic(body, code_net):
+    """The top level with the logic's instance replaced by its reset state; code_net(net) names the net
+    that each code net becomes."""
+    found = [line for line in body if line.split()[:1] == [LOGIC[0]]]
+    if len(found) != 1 or found[0].split()[-1] != LOGIC[1]:
+        sys.exit(f"gen_loop_top: the top level must hold one {LOGIC[0]}, a {LOGIC[1]}")
+    if not all(net in found[0].split() for net in CODE_NETS + ["sdo"]):
+        sys.exit(f"gen_loop_top: {LOGIC[0]} does not drive " + " ".join(CODE_NETS) + " and sdo")
+    out = []
+    for line in body:
+        words = line.split()
+        if words[:1] == [LOGIC[0]]:
+            out += ["* trim logic held in reset: code 0, sdo low", HELD_SDO]
+        elif words and not line.startswith("*") and words[0] not in (".subckt", ".ends"):
+            out.append(" ".join(code_net(w) if w in CODE_NETS else w for w in words))
+        else:
+            out.append(line)
+    return out
 
 
 def copy_with(body, name, ports, change):
@@ -106,7 +119,10 @@ def open_limit_loops(words, done):
 
 
 def main(source, target):
-    body = top_level(open(source).read().splitlines())
+    top = top_level(open(source).read().splitlines())
+    body = hold_logic(top, lambda net: "vee")
+
+    held, _ = copy_with(body, "cravix_held", [], lambda words, done: None)
 
     ports = [net for _, _, net, _ in LOOP_WIRES] + [new for _, _, _, new in LOOP_WIRES]
     loop, done = copy_with(body, "cravix_loop", ports, rewire(LOOP_WIRES))
@@ -117,24 +133,21 @@ def main(source, target):
         if not any(net in line.split() for line in loop[1:] if not line.startswith("*")):
             sys.exit(f"gen_loop_top: {net} reaches only {instance} pin {pin}, so it is no loop wire")
 
-    ports = [new for *_, new in TRIM_WIRES]
-    trim, done = copy_with(body, "cravix_trim", ports, rewire(TRIM_WIRES))
-    if sorted(done) != list(range(len(TRIM_WIRES))):
-        sys.exit("gen_loop_top: every trim wire must be found exactly once in the top level")
-
     ports = [net for *_, net, _ in LIMIT_CELLS] + [gate for *_, gate in LIMIT_CELLS]
     limit, done = copy_with(body, "cravix_limit", ports, open_limit_loops)
     if sorted(done) != list(range(len(LIMIT_CELLS))):
         sys.exit("gen_loop_top: every error amplifier must be found exactly once in the top level")
 
+    trim, _ = copy_with(hold_logic(top, lambda net: net), "cravix_trim", CODE_NETS, lambda words, done: None)
+
     head = [
         "* " + "=" * 98,
-        "* loop_top.spice: top level copies for the loop, limit and trim benches",
+        "* loop_top.spice: top level copies with the trim logic held in reset",
         "* " + "=" * 98,
         f"* Generated by benches/gen_loop_top.py from {source}; edit the top level, not this file.",
         "",
     ]
-    open(target, "w").write("\n".join(head + loop + [""] + limit + [""] + trim) + "\n")
+    open(target, "w").write("\n".join(head + held + [""] + loop + [""] + limit + [""] + trim) + "\n")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@
 .include ea_fc_open.spice
 .include board.spice
 
-.param vdd=5 esr=0.01 vcol=2.5 rforce=1 frac=0
+.param vdd=5 dvdd=1.8 esr=0.01 vcol=2.5 rforce=1 frac=0
 .param lr_v=0 lr_i=0 lc_v=0 lc_i=0 ld_v=0 ld_i=0 lx_v=0 lx_i=0
 
 * ---- Supply, board, outputs forced to frac of nominal through rforce
@@ -24,8 +24,9 @@ rfx     vccc fx_n {rforce}
 vfx     fx_n 0 dc {frac*4.20}
 
 * ---- Top level, each limit loop opened at the gate of its clamp
-xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 sn_r_a sn_c_a sn_d_a sn_x_a
+xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n sn_r_a sn_c_a sn_d_a sn_x_a
 + sn_r_b sn_c_b sn_d_b sn_x_b cravix_limit
+xhost dvdd clk csb sdi sdo rst_n 0 host_idle
 
 * Starting guesses for the operating point. From all-zero nodes the start-up latch (det, run) and the
 * pass devices' well switches leave Newton without a path: gmin and source stepping can fail and

@@ -2,10 +2,10 @@
 * linestep.sp: VREF and IB glitch on a 0.5 V supply step
 * ==================================================================================================
 
-.include ../blocks/cravix.spice
+.include loop_top.spice
 .include board.spice
 
-.param vlow=4.75 vhigh=5.25 esr=0.01 vcol=2.5
+.param vlow=4.75 vhigh=5.25 dvdd=1.8 esr=0.01 vcol=2.5
 .param ramp=100u tedge=1u thold=200u
 .param tup={ramp+1m} tdown={tup+tedge+thold} tstop={tdown+tedge+thold}
 
@@ -13,7 +13,8 @@
 vsup    avdd_s 0 pwl(0 0 {ramp} {vlow} {tup} {vlow} {tup+tedge} {vhigh} {tdown} {vhigh} {tdown+tedge} {vlow})
 rsup    avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n cravix_held
+xhost   dvdd clk csb sdi sdo rst_n 0 host_idle
 xboard  vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
 
 .option method=gear

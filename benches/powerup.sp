@@ -2,10 +2,10 @@
 * powerup.sp: output peaks through a supply ramp with a pause
 * ==================================================================================================
 
-.include ../blocks/cravix.spice
+.include loop_top.spice
 .include board.spice
 
-.param vdd=5 esr=0.01 vcol=2.5
+.param vdd=5 dvdd=1.8 esr=0.01 vcol=2.5
 .param ramp=100u vpause=0 tpause=1m
 .param vlevel={vpause > 0 ? vpause : vdd} tlevel={ramp*vlevel/vdd} thold={vpause > 0 ? tpause : 0}
 .param tup={ramp+thold} tstop={tup+1m} tmax={min(ramp/10, 2u)}
@@ -17,7 +17,8 @@ vsup    avdd_s avdd_p pwl(0 0 {tlevel} {vlevel})
 vrest   avdd_p 0 pwl(0 0 {tlevel+thold} 0 {tup+1n} {vdd-vlevel})
 rsup    avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xdut    avdd 0 vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n cravix_held
+xhost   dvdd clk csb sdi sdo rst_n 0 host_idle
 xboard  vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
 
 .option method=gear

@@ -2,10 +2,10 @@
 * short.sp: outputs into a short, current limit and recovery
 * ==================================================================================================
 
-.include ../blocks/cravix.spice
+.include loop_top.spice
 .include board.spice
 
-.param vdd=5 iload=0.001 esr=0.01 vcol=2.5 rforce=1
+.param vdd=5 dvdd=1.8 iload=0.001 esr=0.01 vcol=2.5 rforce=1
 * DC forcing: a resistance of 1 TOhm leaves the pin free
 .param rf_r=1e12 vf_r=0 rf_c=1e12 vf_c=0 rf_d=1e12 vf_d=0 rf_x=1e12 vf_x=0
 
@@ -13,7 +13,8 @@
 vsup avdd_s 0 dc {vdd}
 rsup avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut avdd 0 pin_r pin_c pin_d pin_x vref ib0 ib1 cravix
+xdut avdd 0 pin_r pin_c pin_d pin_x vref ib0 ib1 dvdd clk csb sdi sdo rst_n cravix_held
+xhost dvdd clk csb sdi sdo rst_n 0 host_idle
 
 * Starting guesses for the operating point. From all-zero nodes the start-up latch (det, run) and the
 * pass devices' well switches leave Newton without a path: gmin and source stepping can fail and

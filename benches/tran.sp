@@ -1,19 +1,22 @@
 * ==================================================================================================
-* tran.sp: start-up, then a 0 to 1 mA load step
+* tran.sp: start-up, a 0 to 1 mA load step, then a trim frame
 * ==================================================================================================
 
 .include ../blocks/cravix.spice
 .include board.spice
 
-.param vdd=5 ramp=100u iload=0 esr=0.01 vcol=2.5
+.param vdd=5 dvdd=1.8 ramp=100u iload=0 esr=0.01 vcol=2.5
 .param istep=1m tedge=1u
-.param t1={ramp+1m} trise={t1+50u} tfall={trise+400u} tstop={tfall+150u}
+.param t1={ramp+1m} trise={t1+50u} tfall={trise+400u}
+* With frame = 1 a write of code +6 follows the load step, and VRESET has 1.2 ms to settle on it.
+.param frame=0 code=6 tframe={tfall+150u} tstop={frame ? tframe+1.2m : tframe}
 
 * supply ramp
 vsup avdd_s 0 pwl(0 0 {ramp} {vdd})
 rsup avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
-xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix
+xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n cravix
+xhost dvdd clk csb sdi sdo rst_n 0 host_frame frame={frame} tstart={tframe} code={code}
 xboard vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
 * load sinks, 1 us edges
 iload_r vreset 0 pwl(0 {iload} {trise} {iload} {trise+tedge} {iload+istep} {tfall} {iload+istep} {tfall+tedge} {iload})
@@ -57,13 +60,13 @@ iload_x vccc 0 pwl(0 {iload} {trise} {iload} {trise+tedge} {iload+istep} {tfall}
 
 * load-step dip and peak
 .meas tran r_min min v(vreset) from={trise} to={tfall}
-.meas tran r_max max v(vreset) from={tfall} to={tstop}
+.meas tran r_max max v(vreset) from={tfall} to={tframe}
 .meas tran c_min min v(vcc) from={trise} to={tfall}
-.meas tran c_max max v(vcc) from={tfall} to={tstop}
+.meas tran c_max max v(vcc) from={tfall} to={tframe}
 .meas tran d_min min v(vdd) from={trise} to={tfall}
-.meas tran d_max max v(vdd) from={tfall} to={tstop}
+.meas tran d_max max v(vdd) from={tfall} to={tframe}
 .meas tran x_min min v(vccc) from={trise} to={tfall}
-.meas tran x_max max v(vccc) from={tfall} to={tstop}
+.meas tran x_max max v(vccc) from={tfall} to={tframe}
 .meas tran r_pre find v(vreset) at={trise}
 .meas tran c_pre find v(vcc) at={trise}
 .meas tran d_pre find v(vdd) at={trise}
@@ -76,6 +79,10 @@ iload_x vccc 0 pwl(0 {iload} {trise} {iload} {trise+tedge} {iload+istep} {tfall}
 .meas tran vdd_peak_mv param='(d_max-d_b)*1e3'
 .meas tran vccc_dip_mv param='(x_pre-x_min)*1e3'
 .meas tran vccc_peak_mv param='(x_max-x_b)*1e3'
+* VRESET's move on the frame against the code's nominal step (0 with no frame)
+.meas tran r_frame find v(vreset) at={tframe}
+.meas tran r_trim find v(vreset) at={tstop}
+.meas tran trim_move param='(r_trim-r_frame)/(r_frame*0.0025*code)'
 .meas tran vreset_v param='r_a'
 .meas tran vcc_v param='c_a'
 .meas tran vdd_v param='d_a'

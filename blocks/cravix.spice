@@ -2,7 +2,7 @@
 * cravix.spice: Cravix top level, instances only
 * ==================================================================================================
 
-.subckt cravix avdd vee vreset vcc vdd vccc vref ib0 ib1
+.subckt cravix avdd vee vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n
 
 * ---- Reference current generator
 * R1 returns to vee and R2 sits on the 8x group (r2n = e_c). The Kelvin sense inputs (the generator's
@@ -15,9 +15,9 @@ xbm avdd vee pb pbc ir_reset ir_vcc ir_vdd ir_vccc ib_ea1 ib_ea2 ib_ea3 ib_ea4 v
 
 * ---- VRESET regulator
 * vfb goes to the error amplifier's non-inverting input because the pass device inverts. The select
-* lines sit on the rails at code 0 (sel = 1 0 0 0 0, selb = 0 1 1 1 1) until the trim level shifters
-* drive them.
-xrr avdd vee ir_reset vr_reset vfb_reset gate_reset vreset avdd vee vee vee vee vee avdd avdd avdd avdd reg_vreset
+* lines pick R0's tap in offset binary.
+xrr avdd vee ir_reset vr_reset vfb_reset gate_reset vreset
++ sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 reg_vreset
 xea1 avdd vee vfb_reset vr_reset gate_reset ib_ea1 ea_fc
 
 * ---- VCC regulator
@@ -31,6 +31,11 @@ xea3 avdd vee vfb_vdd vr_vdd gate_vdd ib_ea3 ea_fc
 * ---- VCCC regulator, the VCC design
 xrx avdd vee ir_vccc vr_vccc vfb_vccc gate_vccc vccc reg_vcc
 xea4 avdd vee vfb_vccc vr_vccc gate_vccc ib_ea4 ea_fc
+
+* ---- Trim of R0: serial logic on dvdd, level shifters and dvdd detector
+xlogic dvdd vee clk csb sdi rst_n por_n sdo code4 code3 code2 code1 code0 trim_ctrl
+xls avdd vee dvdd code4 code3 code2 code1 code0 por_n
++ sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 trim_ls
 
 * ---- Estimated wire loads
 * Metal to substrate at about 0.1 fF/um over the floor plan's lengths. Estimates, not designed parts.

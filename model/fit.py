@@ -283,11 +283,12 @@ def load_conditions(points, sinks=("iload_r", "iload_c", "iload_d", "iload_x")):
 
 
 def whole_deck(env, points):
-    """The top level on transistors, as benches/dc.sp."""
+    """The top level on transistors with the trim logic held in reset, as benches/dc.sp."""
     lines = ["* whole circuit on transistors", *header_lines(env),
-             f".include {os.path.join(ROOT, 'blocks', 'cravix.spice')}",
+             f".include {os.path.join(ROOT, 'benches', 'loop_top.spice')}",
              *board_lines(),
-             "xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 cravix",
+             "xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n cravix_held",
+             f".param dvdd={env['dvdd']}", "xhost dvdd clk csb sdi sdo rst_n 0 host_idle",
              # starting guesses only, as in benches/dc.sp: from all-zero nodes the start-up latch and
              # the well switches can defeat gmin and source stepping
              ".nodeset v(vreset)=2.7 v(vcc)=4.2 v(vdd)=4.2 v(vccc)=4.2 v(vref)=0.64 v(xdut.pb)=3.3",
@@ -661,7 +662,7 @@ def run_environment(args):
     os.makedirs(folder, exist_ok=True)
     env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
            "folder": folder, "corner": os.environ.get("SIGNOFF_CORNER", "")}
-    for key, name in (("SIGNOFF_TEMP", "temp"), ("SIGNOFF_VDD", "vdd")):
+    for key, name in (("SIGNOFF_TEMP", "temp"), ("SIGNOFF_VDD", "vdd"), ("SIGNOFF_DVDD", "dvdd")):
         try:
             env[name] = float(os.environ[key])
         except (KeyError, ValueError):

@@ -208,7 +208,7 @@ def signoff_env(monkeypatch, folder):
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
     for key, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_TEMP", "27"),
-                       ("SIGNOFF_VDD", "5.0"), ("SIGNOFF_CORNER", "tt")):
+                       ("SIGNOFF_VDD", "5.0"), ("SIGNOFF_DVDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
         monkeypatch.setenv(key, str(value))
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
 

@@ -16,13 +16,7 @@ LOOP_WIRES = [
     ("xiref", 11, "r1p", "r1p_sense"),
     ("xiref", 12, "r2p", "r2p_sense"),
 ]
-# reg_vreset's select lines: pin, rail at code 0 in the top level, port of the trim copy
-TRIM_WIRES = [
-    ("xrr", 7, "avdd", "sel4"), ("xrr", 8, "vee", "sel3"), ("xrr", 9, "vee", "sel2"),
-    ("xrr", 10, "vee", "sel1"), ("xrr", 11, "vee", "sel0"), ("xrr", 12, "vee", "selb4"),
-    ("xrr", 13, "avdd", "selb3"), ("xrr", 14, "avdd", "selb2"), ("xrr", 15, "avdd", "selb1"),
-    ("xrr", 16, "avdd", "selb0"),
-]
+CODE_NETS = ["code4", "code3", "code2", "code1", "code0"]
 LIMIT_CELLS = [("xea1", "sn_reset", "sn_reset_gate"), ("xea2", "sn_vcc", "sn_vcc_gate"),
                ("xea3", "sn_vdd", "sn_vdd_gate"), ("xea4", "sn_vccc", "sn_vccc_gate")]
 
@@ -39,6 +33,25 @@ def body(lines, name):
     return lines[start:end + 1]
 
 
+def held(lines, code_net):
+    """The top level's logical lines with the logic's instance swapped for its reset state, as the
+    script does, each line as its words."""
+    out = []
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["xlogic"]:
+            out.append(["rheld_sdo", "sdo", "vee", "1k"])
+        elif words[0] in (".subckt", ".ends"):
+            out.append(words)
+        else:
+            out.append([code_net if w in CODE_NETS and code_net else w for w in words])
+    return out
+
+
+def words(lines):
+    return [line.split() for line in lines]
+
+
 @pytest.fixture(scope="module")
 def opened(tmp_path_factory):
     result, target = generate(TOP, tmp_path_factory.mktemp("loop_top"))
@@ -49,7 +62,7 @@ def opened(tmp_path_factory):
 # ---- Known answers on the top level
 
 def test_loop_copy_breaks_exactly_the_six_loop_wires(opened):
-    original = body(logical_lines(TOP.read_text()), "cravix")
+    original = [" ".join(w) for w in held(body(logical_lines(TOP.read_text()), "cravix"), "vee")]
     copy = body(logical_lines(opened), "cravix_loop")
     assert len(copy) == len(original)
 
@@ -75,10 +88,11 @@ def test_each_opened_net_keeps_its_driving_side(opened):
 
 
 def test_limit_copy_swaps_only_the_amplifiers(opened):
-    original = body(logical_lines(TOP.read_text()), "cravix")
+    original = [" ".join(w) for w in held(body(logical_lines(TOP.read_text()), "cravix"), "vee")]
     copy = body(logical_lines(opened), "cravix_limit")
     assert len(copy) == len(original)
-    changed = {a.split()[0]: (a.split(), b.split()) for a, b in zip(original[1:-1], copy[1:-1]) if a != b}
+    changed = {a.split()[0]: (a.split(), b.split()) for a, b in zip(original[1:-1], copy[1:-1])
+               if a.split() != b.split()}
     assert sorted(changed) == ["xea1", "xea2", "xea3", "xea4"]
     for instance, net, gate in LIMIT_CELLS:
         before, after = changed[instance]
@@ -86,33 +100,36 @@ def test_limit_copy_swaps_only_the_amplifiers(opened):
         assert after == before[:-1] + [net, gate, "ea_fc_open"]
 
 
-def test_trim_copy_brings_out_the_select_lines(opened):
+def test_held_copy_replaces_only_the_logic(opened):
+    original = body(logical_lines(TOP.read_text()), "cravix")
+    copy = body(logical_lines(opened), "cravix_held")
+    assert copy[0].split() == [".subckt", "cravix_held"] + original[0].split()[2:]
+    assert copy[-1] == ".ends cravix_held"
+    assert words(copy[1:-1]) == held(original, "vee")[1:-1]
+
+
+def test_held_copy_ties_the_code_to_code_zero(opened):
+    copy = parse(opened)["cravix_held"]
+    assert not [d for d in copy.devices if d.model == "trim_ctrl"]
+    shifters = copy.device("xls")
+    assert shifters.model == "trim_ls"
+    assert shifters.nodes[3:8] == ["vee"] * 5
+    assert copy.device("rheld_sdo").nodes == ["sdo", "vee"]
+    assert not [d for d in copy.devices if set(CODE_NETS) & set(d.nodes)]
+
+
+def test_trim_copy_brings_out_the_code_inputs(opened):
     original = body(logical_lines(TOP.read_text()), "cravix")
     copy = body(logical_lines(opened), "cravix_trim")
-    assert len(copy) == len(original)
-
     header = original[0].split()
-    assert copy[0].split() == [".subckt", "cravix_trim"] + header[2:] + [new for *_, new in TRIM_WIRES]
-    assert copy[-1] == ".ends cravix_trim"
-
-    changed = [(a.split(), b.split()) for a, b in zip(original[1:-1], copy[1:-1]) if a != b]
-    assert [before[0] for before, _ in changed] == ["xrr"]
-    before, after = changed[0]
-    breaks = [(before[0], i - 1, x, y) for i, (x, y) in enumerate(zip(before, after)) if x != y]
-    assert breaks == TRIM_WIRES
-
-
-def test_trim_copy_puts_each_select_line_on_its_own_pin(opened):
-    copy = parse(opened)["cravix_trim"]
-    regulator = copy.device("xrr")
-    assert regulator.model == "reg_vreset"
-    assert regulator.nodes[7:] == [new for *_, new in TRIM_WIRES]
-    for *_, new in TRIM_WIRES:
-        assert [d.name for d in copy.devices if new in d.nodes] == ["xrr"]
+    assert copy[0].split() == [".subckt", "cravix_trim"] + header[2:] + CODE_NETS
+    assert words(copy[1:-1]) == held(original, None)[1:-1]
+    shifters = parse(opened)["cravix_trim"].device("xls")
+    assert shifters.nodes[3:8] == CODE_NETS
 
 
 def test_output_parses_into_the_three_copies(opened):
-    assert sorted(parse(opened)) == ["cravix_limit", "cravix_loop", "cravix_trim"]
+    assert sorted(parse(opened)) == ["cravix_held", "cravix_limit", "cravix_loop", "cravix_trim"]
 
 
 # ---- Missing or garbled input
@@ -138,26 +155,27 @@ def test_top_without_a_loop_wire_fails(tmp_path, instance, pin, net, new):
     assert f"expected {net}" in failing(source, tmp_path)
 
 
-@pytest.mark.parametrize("instance, pin, net, new", TRIM_WIRES[:1] + TRIM_WIRES[-1:])
-def test_top_with_a_select_line_off_its_rail_fails(tmp_path, instance, pin, net, new):
-    lines = TOP.read_text().splitlines()
-    for number, line in enumerate(lines):
-        words = line.split()
-        if words and words[0] == instance:
-            assert words[pin + 1] == net
-            words[pin + 1] = "elsewhere"
-            lines[number] = " ".join(words)
+def test_top_without_the_logic_fails(tmp_path):
+    text = "\n".join(line for line in TOP.read_text().splitlines() if line.split()[:1] != ["xlogic"])
     source = tmp_path / "top.spice"
-    source.write_text("\n".join(lines) + "\n")
-    assert f"{instance} pin {pin} is elsewhere, expected {net}" in failing(source, tmp_path)
+    source.write_text(text + "\n")
+    assert "must hold one xlogic, a trim_ctrl" in failing(source, tmp_path)
 
 
-def test_top_with_the_old_regulator_ports_fails(tmp_path):
-    text = "\n".join(" ".join(line.split()[:8] + ["reg_vreset"]) if line.split()[:1] == ["xrr"] else line
+def test_logic_of_another_cell_fails(tmp_path):
+    text = "\n".join(" ".join(line.split()[:-1] + ["trim_other"]) if line.split()[:1] == ["xlogic"] else line
                      for line in TOP.read_text().splitlines())
     source = tmp_path / "top.spice"
     source.write_text(text + "\n")
-    assert "xrr pin 7 is reg_vreset, expected avdd" in failing(source, tmp_path)
+    assert "must hold one xlogic, a trim_ctrl" in failing(source, tmp_path)
+
+
+def test_logic_not_driving_the_code_fails(tmp_path):
+    text = "\n".join(line.replace(" code2 ", " other2 ") if line.split()[:1] == ["xlogic"] else line
+                     for line in TOP.read_text().splitlines())
+    source = tmp_path / "top.spice"
+    source.write_text(text + "\n")
+    assert "does not drive" in failing(source, tmp_path)
 
 
 @pytest.mark.parametrize("instance, net", [("xrr", "vfb_reset"), ("xrc", "vfb_vcc"),
@@ -171,7 +189,7 @@ def test_loop_net_with_no_driving_side_fails(tmp_path, instance, net):
     assert "no loop wire" in failing(source, tmp_path)
 
 
-@pytest.mark.parametrize("instance", ["xea1", "xiref", "xrr"])
+@pytest.mark.parametrize("instance", ["xea1", "xiref", "xea4"])
 def test_duplicated_instance_fails(tmp_path, instance):
     lines = []
     for line in TOP.read_text().splitlines():

@@ -1,0 +1,55 @@
+* ==================================================================================================
+* trim_step.sp: vr after a full-range trim code change
+* ==================================================================================================
+
+.include loop_top.spice
+.include board.spice
+
+.param vdd=5 dvdd=1.8 iload=0 esr=0.01 vcol=2.5
+.param tedge=2n tjump=20u tsettle=1m tback={tjump+3m} tstop={tback+tsettle}
+
+* ---- Supply, board and loads
+vsup    avdd_s 0 dc {vdd}
+rsup    avdd_s avdd 1
+vcolsrc vcol 0 dc {vcol}
+xboard  vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
+iload_r vreset 0 dc {iload}
+iload_c vcc 0 dc {iload}
+iload_d vdd 0 dc {iload}
+iload_x vccc 0 dc {iload}
+
+* ---- Code at the level shifters' inputs, dvdd levels, 2 ns edges
+* Code -16 (10000) at the operating point, +15 (01111) from tjump, -16 again from tback.
+vcode4 code4 0 pwl(0 {dvdd} {tjump} {dvdd} {tjump+tedge} 0 {tback} 0 {tback+tedge} {dvdd})
+vcode3 code3 0 pwl(0 0 {tjump} 0 {tjump+tedge} {dvdd} {tback} {dvdd} {tback+tedge} 0)
+vcode2 code2 0 pwl(0 0 {tjump} 0 {tjump+tedge} {dvdd} {tback} {dvdd} {tback+tedge} 0)
+vcode1 code1 0 pwl(0 0 {tjump} 0 {tjump+tedge} {dvdd} {tback} {dvdd} {tback+tedge} 0)
+vcode0 code0 0 pwl(0 0 {tjump} 0 {tjump+tedge} {dvdd} {tback} {dvdd} {tback+tedge} 0)
+
+* ---- Top level, the logic's code outputs set aside and the shifters' inputs brought out
+xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n code4 code3 code2 code1 code0
++ cravix_trim
+xhost dvdd clk csb sdi sdo rst_n 0 host_idle
+
+* Starting guesses for the operating point. From all-zero nodes the start-up latch (det, run) and the
+* pass devices' well switches leave Newton without a path: gmin and source stepping can fail and
+* ngspice's transient fallback stops before the outputs settle. .nodeset only seeds the first
+* iterations; the solution is the circuit's own.
+.nodeset v(vreset)=2.7 v(vcc)=4.2 v(vdd)=4.2 v(vccc)=4.2 v(vref)=0.64 v(xdut.pb)={vdd-1.7}
++ v(xdut.pbc)={vdd-2.45} v(xdut.xiref.det)=0 v(xdut.xiref.run)={vdd}
+
+.option method=gear
+.tran 2u {tstop} 0 2u
+.save v(xdut.vr_reset)
+
+* ---- vr 1 ms after each edge
+* Up: against vr 3 ms after the edge (30 time constants of the filter). Down: against the operating
+* point at code -16.
+.meas tran vr_start find v(xdut.vr_reset) at=0
+.meas tran vr_up find v(xdut.vr_reset) at={tjump+tsettle}
+.meas tran vr_high find v(xdut.vr_reset) at={tback}
+.meas tran vr_down find v(xdut.vr_reset) at={tstop}
+.meas tran miss_up param='abs(vr_up-vr_high)'
+.meas tran miss_down param='abs(vr_down-vr_start)'
+.meas tran trim_settle_mv param='1e3*max(miss_up, miss_down)'
+.end
