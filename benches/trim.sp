@@ -6,11 +6,13 @@
 .include board.spice
 
 .param vdd=5 dvdd=1.8 iload=0 esr=0.01 vcol=2.5
-.param tlead=1m dwell=1m tedge=2n tend={tlead+33*dwell}
+.param ramp=100u tlead=2m dwell=1m tedge=2n tend={tlead+33*dwell}
 .csparam tlead={tlead} dwell={dwell} tend={tend}
 
 * ---- Supply, board and loads
-vsup    avdd_s 0 dc {vdd}
+* AVDD ramps up at code -16: an operating point at full supply can fail here and leave VRESET above
+* its value, and with no load VRESET falls only as fast as its divider's 2.9 uA empties 100 nF.
+vsup    avdd_s 0 pwl(0 0 {ramp} {vdd})
 rsup    avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
 xboard  vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
@@ -20,7 +22,7 @@ iload_d vdd 0 dc {iload}
 iload_x vccc 0 dc {iload}
 
 * ---- Code at the level shifters' inputs, dvdd levels, 2 ns edges
-* After tlead at code -16 the code counts up, one step every dwell, as offset binary u = t + 16 whose
+* After tlead at code -16 (AVDD has ramped and settled) the code counts up, one step every dwell, as offset binary u = t + 16 whose
 * bit i is a square wave of period 2^(i+1) dwells. Bit 4 stays high once set, so after +15 the count
 * wraps to code 0 again. In two's complement bit 4 is the inverse of offset binary's.
 vcode4 code4 0 pulse({dvdd} 0 {tlead+16*dwell} {tedge} {tedge} 1 2)
@@ -35,23 +37,12 @@ xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n code4 co
 + cravix_trim
 xhost dvdd clk csb sdi sdo rst_n 0 host_idle
 
-* Starting guesses for the operating point. From all-zero nodes the start-up latch (det, run) and the
-* pass devices' well switches leave Newton without a path: gmin and source stepping can fail and
-* ngspice's transient fallback stops before the outputs settle. .nodeset only seeds the first
-* iterations; the solution is the circuit's own.
-.nodeset v(vreset)=2.7 v(vcc)=4.2 v(vdd)=4.2 v(vccc)=4.2 v(vref)=0.64 v(xdut.pb)={vdd-1.7}
-+ v(xdut.pbc)={vdd-2.45} v(xdut.xiref.det)=0 v(xdut.xiref.run)={vdd}
-* The detector released: its Schmitt trigger and timer, left to Newton, can stall the operating point.
-.nodeset v(xdut.xls.det)=0.16 v(xdut.xls.good)={vdd} v(xdut.xls.bad)=0 v(xdut.xls.alow)=0
-+ v(xdut.xls.timer)={vdd} v(xdut.xls.hold)=0 v(xdut.xls.run)={vdd} v(xdut.xls.pst)=1.36 v(xdut.xls.nst)=0
-+ v(xdut.xls.pref)={vdd-1.7} v(xdut.xls.phys)={vdd} v(xdut.por_n)={dvdd}
-
 .option method=gear
 
 * ---- Every code, then code 0 again
 * VRESET is read at the end of each dwell, at least seven time constants of the vr filter after the
-* step (ten at 27 C). The nominal LSB is 0.25% of VRESET at code 0. Code 0 repeated is judged on vr:
-* with no load VRESET falls from +15 only as fast as its divider's 2.9 uA empties the 100 nF reservoir.
+* step (ten at 27 C). The nominal LSB is 0.25% of VRESET at code 0. Code 0 repeated is judged on vr,
+* because VRESET falls slowly from +15.
 .control
 save v(vreset) v(xdut.vr_reset)
 tran 2u $&tend 0 2u

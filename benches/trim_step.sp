@@ -6,10 +6,11 @@
 .include board.spice
 
 .param vdd=5 dvdd=1.8 iload=0 esr=0.01 vcol=2.5
-.param tedge=2n tjump=20u tsettle=1m tback={tjump+3m} tstop={tback+tsettle}
+.param ramp=100u tedge=2n tjump=2m tsettle=1m tback={tjump+3m} tstop={tback+tsettle}
 
 * ---- Supply, board and loads
-vsup    avdd_s 0 dc {vdd}
+* AVDD ramps up at code -16 and settles before the first jump.
+vsup    avdd_s 0 pwl(0 0 {ramp} {vdd})
 rsup    avdd_s avdd 1
 vcolsrc vcol 0 dc {vcol}
 xboard  vreset vcc vdd vccc vref ib0 ib1 vcol 0 board esr={esr}
@@ -19,7 +20,7 @@ iload_d vdd 0 dc {iload}
 iload_x vccc 0 dc {iload}
 
 * ---- Code at the level shifters' inputs, dvdd levels, 2 ns edges
-* Code -16 (10000) at the operating point, +15 (01111) from tjump, -16 again from tback.
+* Code -16 (10000) through the supply ramp, +15 (01111) from tjump, -16 again from tback.
 vcode4 code4 0 pwl(0 {dvdd} {tjump} {dvdd} {tjump+tedge} 0 {tback} 0 {tback+tedge} {dvdd})
 vcode3 code3 0 pwl(0 0 {tjump} 0 {tjump+tedge} {dvdd} {tback} {dvdd} {tback+tedge} 0)
 vcode2 code2 0 pwl(0 0 {tjump} 0 {tjump+tedge} {dvdd} {tback} {dvdd} {tback+tedge} 0)
@@ -31,21 +32,14 @@ xdut avdd 0 vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo rst_n code4 co
 + cravix_trim
 xhost dvdd clk csb sdi sdo rst_n 0 host_idle
 
-* Starting guesses for the operating point. From all-zero nodes the start-up latch (det, run) and the
-* pass devices' well switches leave Newton without a path: gmin and source stepping can fail and
-* ngspice's transient fallback stops before the outputs settle. .nodeset only seeds the first
-* iterations; the solution is the circuit's own.
-.nodeset v(vreset)=2.7 v(vcc)=4.2 v(vdd)=4.2 v(vccc)=4.2 v(vref)=0.64 v(xdut.pb)={vdd-1.7}
-+ v(xdut.pbc)={vdd-2.45} v(xdut.xiref.det)=0 v(xdut.xiref.run)={vdd}
-
 .option method=gear
 .tran 2u {tstop} 0 2u
 .save v(xdut.vr_reset)
 
 * ---- vr 1 ms after each edge
-* Up: against vr 3 ms after the edge (30 time constants of the filter). Down: against the operating
-* point at code -16.
-.meas tran vr_start find v(xdut.vr_reset) at=0
+* Up: against vr 3 ms after the edge (30 time constants of the filter). Down: against vr just before
+* the first jump.
+.meas tran vr_start find v(xdut.vr_reset) at={tjump}
 .meas tran vr_up find v(xdut.vr_reset) at={tjump+tsettle}
 .meas tran vr_high find v(xdut.vr_reset) at={tback}
 .meas tran vr_down find v(xdut.vr_reset) at={tstop}

@@ -494,48 +494,34 @@ millisecond after a 1 us supply ramp at ss_cold, 0 C, 4.75 V, VRESET is 2.6999 V
 before and 2.7076 V once settled, so vr starts slightly later through the tree, and the startup row
 still holds (tran bench).
 
-The trim bench (benches/trim.sp) runs the top level (cravix_trim, with the select lines as ports) and
-drives the select lines from its own sources with 2 ns edges. The table below gives its figures at the
-three corners (``signoff sim signoff/cravix.toml trim --corner X``, 2026-12-25, schematic with the
-reference core extracted). The nominal LSB is 0.25% of VRESET at code 0. Settling is vr's distance from
-its final value 1 ms after a jump from -16 to +15 and back.
+The trim bench is described with the top level in section 1.19.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
+1.19 The trim in the top level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - VRESET at -16, 0, +15 (V)
-     - 2.6010, 2.7175, 2.8269
-     - 2.5915, 2.7078, 2.8170
-     - 2.5883, 2.7040, 2.8124
-   * - LSB (trim_lsb, % of code 0)
-     - 0.2681
-     - 0.2686
-     - 0.2674
-   * - smallest, largest step (LSB)
-     - 1.072, 1.073
-     - 1.074, 1.075
-     - 1.069, 1.070
-   * - range (%)
-     - -4.289 to +4.023
-     - -4.296 to +4.030
-     - -4.277 to +4.011
-   * - vr settling after 1 ms (mV)
-     - 0.020
-     - 0.092
-     - 0.002
-   * - code 0 repeated (uV)
-     - 0
-     - 0
-     - 0
-   * - run time (s)
-     - 80
-     - 77
-     - 63
+The top level takes the full port order (avdd vee vreset vcc vdd vccc vref ib0 ib1 dvdd clk csb sdi sdo
+rst_n). trim_ctrl drives code4 to code0 into trim_ls, trim_ls drives the ten select lines of reg_vreset
+and por_n back into trim_ctrl. The benches drive the logic pins from board.spice: host_idle holds rst_n
+low, clk low and csb high (dvdd through 1 Ohm, every input through 50 Ohm, 5 pF on sdo), and
+host_frame releases rst_n at a given time and sends one write frame in a 20 MHz burst with 2 ns edges.
+
+The 65 cells of trim_ctrl as transistors add about 5300 equations to the 4200 of the analog blocks.
+A whole-circuit run of the tran bench went from 5 s to 36 s (tt, no frame) and to 214 s with a frame,
+and an operating point at full supply from 5.5 s to 61 s (failure 2.41). A run that never clocks the
+logic and holds it in reset gains nothing from its transistors, so such benches instantiate a copy of
+the top level in which the logic's cell is replaced by its reset state: code 0 on the shifters' inputs
+and sdo driven low through 1 kOhm. benches/gen_loop_top.py writes that copy (cravix_held) beside the loop,
+limit and trim copies, which hold the logic the same way. The benches with the logic as transistors are
+the ones in which it acts: tran (its trim_move runs send a frame), iq (a free-running 20 MHz clock) and
+powerup_dvdd (the dvdd detector resets the logic in both orders of the supplies). The trim and trim_step
+benches drive the shifters' inputs themselves.
+
+The trim bench counts the code from -16 to +15 at the shifters' inputs in one transient, one code a
+millisecond after a 2 ms lead-in at code -16 that starts with the AVDD ramp, and then wraps to code 0.
+Each bit is a pulse source of period 2^(i+1) ms with 2 ns edges. VRESET is read at the end of each
+millisecond, and code 0 repeated is judged on vr, because with no load VRESET falls from +15 only as fast
+as its divider's 2.9 uA empties the 100 nF reservoir (failure 2.42). trim_step jumps from -16 to +15 and
+back and reads vr 1 ms after each edge. The figures are in the Cravix datasheet.
 
 2. Design failures
 ------------------
@@ -924,6 +910,42 @@ elements for 33 values, so the steps read -13.7 to 86.7 LSB. A ">" in a .control
 taken as an output redirection. Fix: each result is copied into the const plot, which outlives the
 operating points' plots, at full precision, and the larger of two values is taken as
 (a + b + |a - b|)/2.
+
+2.40 Trim operating points on the zero-current state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With trim_ls in the top level, the first trim bench (one operating point a code, alterparam and reset
+between them) found VRESET at 0.495 V for most codes at tt: Newton failed from scratch, gmin stepping
+ended on the reference's zero-current state, and seeds on the latches and the detector did not change
+that. A DC sweep of one source that set the code kept the last solution but needed gmin stepping at
+every step (more than 25 minutes a corner). Fix: one transient that counts through the codes, as
+section 1.19 describes.
+
+2.41 Whole-circuit runs slowed by the logic's transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With trim_ctrl as transistors in every deck, one tran run took 36 s against 5 s before (tt, schematic,
+plain ngspice with .option acct), the operating point of the dc bench 61 s against 5.5 s, and the dc
+bench with its mismatch samples 38 CPU-minutes at tt. At that rate CI would have run for hours. Fix: the
+held-logic copies for the benches whose runs never clock the logic (section 1.19); the dc bench then took
+6.5 CPU-minutes at tt.
+
+2.42 Code 0 repeated read 35 to 70 mV off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The counting trim bench first read VRESET 1 ms after the jump from +15 back to code 0 and found it 35 mV
+(0.6 ms a code) and then 70 mV (1 ms a code, tt) above its first value at code 0. The output was still
+falling: with no load only the diode divider's 2.9 uA discharges the 100 nF reservoir, about 30 mV a
+millisecond. At ff_hot the same effect left VRESET at 2.640 V instead of 2.601 V at the first code,
+after an operating point that had fallen back to ngspice's transient start. Fix: code 0 repeated is
+judged on vr, which settles in the filter's 100 us, and the bench starts with the AVDD ramp at code -16.
+
+2.43 A measure window taken from another measure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+powerup_dvdd first read VRESET's lowest value from the time it first crossed 2.619 V, written as
+from={t_arrive+1u}; ngspice evaluates the braces when it reads the deck, before any measure, and stops
+with "Undefined parameter". Fix: the window starts 0.8 ms after the AVDD ramp, once VRESET has arrived.
 
 3. Seen and not acted on
 ------------------------

@@ -7,8 +7,9 @@ Cravix design review record
 The plan was reviewed before any circuit existed (Design review of the Cravix plan, findings R1-R9), a
 second reading of the plan against the specification found case C1, a review of the first landed
 circuit found N1-N4 (Design review of the Cravix plan, Review of the first landed circuit), and a second
-review of the landed circuit found S1-S4 (same document, Second review of the landed circuit). CI1 is
-the fault that stopped CI on a fresh machine. Each finding is listed below with its severity, the fix or
+review of the landed circuit found S1-S4 (same document, Second review of the landed circuit), and the
+review of the extension found T1-T5 (same document, Review of the extension). CI1 is the fault that
+stopped CI on a fresh machine. Each finding is listed below with its severity, the fix or
 the reason for none, and the row or run that covers it.
 Severity is blocking (a binding row fails or an output does not come up), serious (a row fails at some
 corner or condition, or the part can be damaged in use) or minor.
@@ -132,6 +133,38 @@ and every other block as schematic, and their figures are in the README's result
      - 20 pF from pb and 5 pF from pbc to AVDD; 200 pF from VREF to VEE beside R3 (a 25 us pole);
        1 MOhm into the sinks' gates and 40 pF on ncb (100 pF on pb sent 0.5 mA back into AVDD in a dip)
      - rows vref_step, ib0_step, ib1_step (linestep bench, 0/70 C, every corner)
+   * - T1
+     - trim tree switches with their wells on AVDD run in subthreshold (10.7 MOhm at tt, 164 MOhm at ss,
+       0 C), so vr never settles and start-up fails
+     - blocking
+     - the 62 tree switches sit in one n-well of their own tied to ir: 3.6 kOhm an on-switch at ss, 0 C
+     - rows trim_lsb, trim_step_min, trim_step_max, trim_range_low, trim_range_high, trim_settle (trim and
+       trim_step benches, every corner); rows startup, function_all
+   * - T2
+     - the whole IP over 150 uA once VDD, VCCC and clocked flops are in (about 157 uA)
+     - blocking
+     - EA bias diode at one unit; the logic's flops clocked only through dlclkp from csb falling until the
+       frame ends, with the reset release inside the gated domain; dvdd counted in iq
+     - rows iq and iq_budget (iq bench: the whole IP with dvdd, clk at 20 MHz, csb high, tt)
+   * - T3
+     - a clocked transistor-level logic cell makes every whole-circuit transient about 1000 times longer
+     - blocking
+     - benches hold clk low and send one burst only where a code must be loaded (tran with frame = 1);
+       benches whose runs never clock the logic use a copy of the top level with the logic held in reset
+     - CI time of the whole run (README, section 2)
+   * - T4
+     - AVDD up and dvdd ramping with rst_n already high: flops and shifter latches choose a random code
+       (VRESET 2.59 to 2.80 V)
+     - serious
+     - trim_ls holds the shifters at code 0 and pulls the logic's por_n low until dvdd has been above
+       about 1.44 V for about 18 us, and while AVDD is below about 2.4 V
+     - rows powerup_dvdd_high, powerup_dvdd_low, powerup_dvdd_up (both supply orders, rst_n tied high, 0/70
+       C, every corner); rows ls_code0_* (blk_ls, latches seeded at code -1); row logic_reset (Icarus)
+   * - T5
+     - a trim search could compare codes on different mismatch draws
+     - serious
+     - the trim bench steps every code in one transient of one run and repeats code 0 at the end
+     - row trim_repeat (vr at code 0 repeated within 1 mV)
    * - CI1
      - on a fresh machine .ci/run failed before sign-off: matplotlib not installed (5 pytest failures),
        and Debian's own python3 refused pip outside a virtual environment

@@ -13,6 +13,8 @@ the outputs below.
 | VCCC | 4.20 V, output amplifiers' bulk bias | 0 to 1 mA on chip, 100 nF off chip |
 | VREF | 0.64 V (R3 x IREF) | gates only |
 | IB0, IB1 | 30 uA column sinks | column lines at 0.6 to 4.5 V |
+| DVDD | 1.8 V logic supply (1.62 to 1.98 V) of the trim port | under 1 uA between frames |
+| CLK, CSB, SDI, SDO, RST_N | serial trim port at DVDD levels: clock up to 20 MHz, frame select (low), data in, read-back out, reset (low) | |
 
 The regulators use the diode-stack technique. Each loop's reference vr = R x IREF sits on a filtered
 reservoir, and a stack of equal PMOS diodes (each in its own n-well, body on its own source) closes the
@@ -21,6 +23,14 @@ with its own reference copy. Each regulator limits its output current into a sho
 device's n-well follows the higher of AVDD and its output, with the pass gate held off while AVDD is
 below the output, so a supply dip draws nothing back out of the reservoirs. The start-up pull of the
 reference is bounded (about 2.5 uA) and lets go on the reference's own current.
+
+VRESET is trimmed through its reference resistor R0: a 5-bit two's complement code (-16 to +15, LSB about
+0.27%, code 0 the untrimmed design) picks a tap of the R0 ladder through a tree of PMOS switches. The code
+is loaded over the serial port (frame of eight bits, MSB first: command 101 write or 110 read, then the
+code; SDO shifts out the error bit, two zeros and the code) into trim_ctrl, synthesised sky130_fd_sc_hd
+logic on DVDD, and level shifters carry it to AVDD. A DVDD detector holds the logic in reset and the
+shifters at code 0 until DVDD has been up for about 18 us, so the code is 0 after power-up in either
+order of the supplies.
 
 ## 1. Block diagram
 
@@ -38,14 +48,19 @@ reference is bounded (about 2.5 uA) and lets go on the reference's own current.
                                                                          +- VREF = R3 (25 units) x IREF, 200 pF --------------> VREF
                                                                          +- IB0, IB1: 6 units each ---------------------------> IB0, IB1
  VRESET, VCC, VDD and VCCC pads: 1 nH, ESR 10-100 mOhm, 100 nF off chip; load 0-1 mA on chip.
+
+ CLK, CSB, SDI, RST_N --> trim_ctrl (sky130_fd_sc_hd on DVDD, clock gate) -- code4..0 --> trim_ls (5 level shifters,
+ SDO <--------------------'        ^                                                      DVDD detector on AVDD)
+                                   '------------------- por_n ------------------------------'     |
+                                                                 sel4..0, selb4..0 (5 V) --> reg_vreset: R0 ladder tap tree
 ```
 
 The design's files are listed below.
 
 | folder | content |
 |---|---|
-| blocks/ | one hand-designed SPICE subcircuit a block (ref_core, iref_gen, ea_fc, reg_vreset, reg_vcc, bias_mirror, trim_ls) and the top level cravix.spice; ea_fc, reg_vreset, reg_vcc and ref_core are typed out by the scripts blocks/gen_*.py beside them |
-| benches/ | plain ngspice decks, one a sign-off bench (among them powerup, dip and linestep for supply ramps, dips and steps), four block benches (blk_*.sp), the core bench, zout (VRESET's output impedance) and the datasheet's curve decks (curve_*.sp); loop_top.spice and ea_fc_open.spice are typed out by gen_loop_top.py and gen_ea_fc.py; plots.py draws the datasheet's curves |
+| blocks/ | one hand-designed SPICE subcircuit a block (ref_core, iref_gen, ea_fc, reg_vreset, reg_vcc, bias_mirror, trim_ls) and the top level cravix.spice; ea_fc, reg_vreset (with the R0 ladder and its tap tree), reg_vcc and ref_core are typed out by the scripts blocks/gen_*.py beside them |
+| benches/ | plain ngspice decks, one a sign-off bench (among them powerup, dip and linestep for supply ramps, dips and steps), five block benches (blk_*.sp), the core bench, zout (VRESET's output impedance), trim and trim_step (the trim at every code), powerup_dvdd (both supply orders with the logic) and the datasheet's curve decks (curve_*.sp); board.spice holds the board and the serial host; loop_top.spice (top-level copies with the trim logic held in reset, for benches that never clock it) and ea_fc_open.spice are typed out by gen_loop_top.py and gen_ea_fc.py; plots.py draws the datasheet's curves |
 | logic/ | trim_ctrl.sv, the serial trim port (RTL); its testbench and reset test (Icarus) with run_tb.sh; synth.tcl (yosys, sky130_fd_sc_hd); trim_ctrl.spice, the synthesised cells as SPICE, typed out by gen_spice.py |
 | layout/ | ref_core.tcl, the Magic script that draws the reference core, and plot_core.py, its picture |
 | model/ | cravix.va, the Verilog-A model of the whole IP (OpenVAF), and fit.py, which fits it from block runs, compares it with the transistors and sweeps it |
