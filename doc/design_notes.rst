@@ -947,6 +947,27 @@ powerup_dvdd first read VRESET's lowest value from the time it first crossed 2.6
 from={t_arrive+1u}; ngspice evaluates the braces when it reads the deck, before any measure, and stops
 with "Undefined parameter". Fix: the window starts 0.8 ms after the AVDD ramp, once VRESET has arrived.
 
+2.44 Operating points that fail with trim_ls at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of a8f3f54 ended SIGNOFF FAIL for cravix.toml. Every failure was an
+operating point that fell to ngspice's transient fallback and returned a false state: the dc and psrr
+benches at ss_cold, 0 C, 5.25 V, 1 mA (VRESET -0.48 V), one run of the ib bench and of the short bench
+at ss_cold, 0 C, 5.25 V (and short at ff_hot, ss_cold 70 C and tt 0 C), one loop run at ff_hot, ESR 100
+mOhm, 0 mA, 0 C, 4.75 V, and the model's whole-circuit deck at ss_cold and ff_hot. The goals and both
+circuit faults then failed with their rows. The dc point alone, run by hand from the CI's run folder:
+with trim_ls replaced by ideal select lines at code 0 the operating point converges (dynamic gmin
+stepping, VRESET 2.7009 V); with trim_ls, with or without the detector and latch seeds, it does not.
+.option noopiter or itl1=500 gives the right point (2.7009 V) for the dc and psrr decks, but neither
+cures the ib deck's sweep, and noopiter alone fails the loop point that itl1=500 passes. Not fixed yet:
+the remedy belongs in trim_ls (its nodes with no DC path but leakage, the timer and the Schmitt trigger)
+rather than in the solver's options.
+
+The same run spent 4229 s (70 minutes) on the rows of cravix.toml on 8 cores, against the 30-minute aim
+for the whole of CI. The largest parts are tran with the logic (30 runs, 48 CPU-minutes, the nine frame
+runs about 200 s each), short (12 runs of repeated operating points, each with gmin stepping, about 20
+minutes a run on a loaded machine) and powerup (90 runs).
+
 3. Seen and not acted on
 ------------------------
 
