@@ -958,10 +958,14 @@ mOhm, 0 mA, 0 C, 4.75 V, and the model's whole-circuit deck at ss_cold and ff_ho
 circuit faults then failed with their rows. The dc point alone, run by hand from the CI's run folder:
 with trim_ls replaced by ideal select lines at code 0 the operating point converges (dynamic gmin
 stepping, VRESET 2.7009 V); with trim_ls, with or without the detector and latch seeds, it does not.
-.option noopiter or itl1=500 gives the right point (2.7009 V) for the dc and psrr decks, but neither
-cures the ib deck's sweep, and noopiter alone fails the loop point that itl1=500 passes. Not fixed yet:
-the remedy belongs in trim_ls (its nodes with no DC path but leakage, the timer and the Schmitt trigger)
-rather than in the solver's options.
+With hold forced to VEE and run to AVDD inside trim_ls it converges too (2.7009 V), so the detector's
+decision is what Newton and gmin stepping cannot find. .option noopiter or itl1=500 gives the right
+point for the dc and psrr decks, but neither cures the ib deck's sweep, and noopiter alone fails the
+loop point that itl1=500 passes. The failing points sit where the detector's trip is highest: its
+reference current comes from AVDD through a resistor string, so the trip rises with AVDD, to about
+1.51 V at ss, 0 C, 5.25 V (blk_ls run by hand), only 0.11 V below dvdd at ss_cold (1.62 V). This is
+the likely cause and is not confirmed. Not fixed yet: the remedy belongs in trim_ls (a trip that does
+not follow AVDD, with more room below 1.62 V) rather than in the solver's options.
 
 The same run spent 4229 s (70 minutes) on the rows of cravix.toml on 8 cores, against the 30-minute aim
 for the whole of CI. The largest parts are tran with the logic (30 runs, 48 CPU-minutes, the nine frame
