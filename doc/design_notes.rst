@@ -963,9 +963,13 @@ decision is what Newton and gmin stepping cannot find. .option noopiter or itl1=
 point for the dc and psrr decks, but neither cures the ib deck's sweep, and noopiter alone fails the
 loop point that itl1=500 passes. The failing points sit where the detector's trip is highest: its
 reference current comes from AVDD through a resistor string, so the trip rises with AVDD, to about
-1.51 V at ss, 0 C, 5.25 V (blk_ls run by hand), only 0.11 V below dvdd at ss_cold (1.62 V). This is
-the likely cause and is not confirmed. Not fixed yet: the remedy belongs in trim_ls (a trip that does
-not follow AVDD, with more room below 1.62 V) rather than in the solver's options.
+1.51 V at ss, 0 C, 5.25 V (blk_ls run by hand), only 0.11 V below dvdd at ss_cold (1.62 V). With the
+sense device's source on VEE instead of its 250 kOhm (a trip about 0.07 V lower), the dc, ib and loop
+points above converge to their right values (VRESET 2.7009 V, ib0_change 0.054%, VRESET margin 89.9
+deg; run by hand from the CI's run folders, 2026-12-25), which supports that cause; the detector's own
+rows (release, hold, code 0 in both orders) were not rerun with it. Not fixed yet: the remedy belongs in
+trim_ls (a trip that does not follow AVDD, with more room below 1.62 V) rather than in the solver's
+options.
 
 The same run spent 4229 s (70 minutes) on the rows of cravix.toml on 8 cores, against the 30-minute aim
 for the whole of CI. The largest parts are tran with the logic (30 runs, 48 CPU-minutes, the nine frame
