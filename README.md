@@ -45,7 +45,7 @@ The design's files are listed below.
 | folder | content |
 |---|---|
 | blocks/ | one hand-designed SPICE subcircuit a block (ref_core, iref_gen, ea_fc, reg_vreset, reg_vcc, bias_mirror, trim_ls) and the top level cravix.spice; ea_fc, reg_vreset, reg_vcc and ref_core are typed out by the scripts blocks/gen_*.py beside them |
-| benches/ | plain ngspice decks, one a sign-off bench (among them powerup, dip and linestep for supply ramps, dips and steps), four block benches (blk_*.sp), the core bench, zout (VRESET's output impedance) and the datasheet's curve decks (curve_*.sp); loop_top.spice and ea_fc_open.spice are typed out by gen_loop_top.py and gen_ea_fc.py; plots.py draws the datasheet's curves |
+| benches/ | plain ngspice decks, one a sign-off bench (among them powerup, dip and linestep for supply ramps, dips and steps), five block benches (blk_*.sp), the core bench, zout (VRESET's output impedance) and the datasheet's curve decks (curve_*.sp); loop_top.spice and ea_fc_open.spice are typed out by gen_loop_top.py and gen_ea_fc.py; plots.py draws the datasheet's curves |
 | logic/ | trim_ctrl.sv, the serial trim port (RTL); its testbench and reset test (Icarus) with run_tb.sh; synth.tcl (yosys, sky130_fd_sc_hd); trim_ctrl.spice, the synthesised cells as SPICE, typed out by gen_spice.py |
 | layout/ | ref_core.tcl, the Magic script that draws the reference core, and plot_core.py, its picture |
 | model/ | cravix.va, the Verilog-A model of the whole IP (OpenVAF), and fit.py, which fits it from block runs, compares it with the transistors and sweeps it |
@@ -88,7 +88,9 @@ The rows of the specification are listed first.
 | vreset_drift (stretch) | 50 ppm/C | 93.6 ppm/C (ss_cold) | 82.8-93.6 | missed (stretch) |
 | model_vreset: Verilog-A model against transistors, 0/27/70 C, 4.75/5.25 V, 0/1 mA | 10 mV | 0.23 mV (ss_cold) | 0.17-0.23 mV | met |
 | core_area (reported) | - | 6919 um2 | | reported |
-| logic_bench, logic_reset, setup_slack_slow, setup_slack_fast, hold_slack_slow, hold_slack_fast, route_violations, flow_drc | | no bench yet | | open (pending: the trim logic is not built) |
+| logic_bench: failures of the trim logic's Icarus testbench (110 checks) | 0 | 0 | | met |
+| logic_reset: outputs at x or z after reset in Icarus | 0 | 0 | | met |
+| setup_slack_slow, setup_slack_fast, hold_slack_slow, hold_slack_fast, route_violations, flow_drc | | no bench yet | | open (pending: the flow is not built) |
 
 The rows and goals of the project's own configuration follow. Their bounds are the design's.
 
