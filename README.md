@@ -56,7 +56,7 @@ The design's files are listed below.
 
 ## 2. Results
 
-Every figure below is from `.ci/run` on a clean clone of 34d4040 on 2026-12-25, that is, `make check`:
+Every analog figure below is from `.ci/run` on a clean clone of 34d4040 on 2026-12-25, that is, `make check`:
 pytest, then `signoff run` of signoff/cravix.toml, signoff/crossings.toml and signoff/ref_core.toml. In
 cravix.toml and crossings.toml the reference core is extracted from its layout (capacitance only) and every
 other block is the schematic; ref_core.toml judges the drawn core alone. The corners are tt (5.0 V, 27 C),
@@ -125,13 +125,15 @@ Every run, the crossings and the changes behind these figures are recorded in do
 datasheet), the design notes (Cravix design notes), the review record (Cravix design review record) and
 the crossings record (Cravix crossings record: the 29 crossings of `make crossings`, run on 2026-12-24
 before VDD, VCCC and the S1-S4 changes and not rerun since; crossings.toml, in CI, holds all four
-regulated outputs at 17 crossings). The run ended `SIGNOFF OPEN` for cravix.toml, with only the trim
-logic's locked rows open, and `SIGNOFF PASS` for crossings.toml and ref_core.toml. The pending list
-(signoff/pending) holds those rows, the missed drift stretch row, which gates nothing, and the parts of
-the specification not built yet. The whole `.ci/run` on a clean clone took 30 min 4 s on 8 cores, with
-147 pytest cases passed. A clean clone of 9ef26dd (these figures' README and docs, no change to the
-circuit or benches) ran `.ci/run` green again under `env -i` with an empty HOME, CI=true and only the
-system's bin and sbin folders on PATH (Debian's python3): the same verdicts, 32 min 18 s.
+regulated outputs at 17 crossings). The logic_bench and logic_reset rows and the verdicts are from
+`.ci/run` on a clean clone of 6812263 on 2026-12-25, which adds the trim logic and trim_ls (judged alone
+by blk_ls) to the configuration and leaves the circuit unchanged: it gave the same analog figures (VRESET
+2.6920-2.7234 V, iq 136.0 uA, noise 76.8 uVrms). It ran under `env -i` with an empty HOME, CI=true and
+only the system's bin and sbin folders on PATH, and ended `SIGNOFF OPEN` for cravix.toml, with only the
+six rows of the trim logic's flow open, and `SIGNOFF PASS` for crossings.toml and ref_core.toml, with 166
+pytest cases passed, in 64 min 53 s on 8 cores, most of it shared with a second run that was stopped. The
+pending list (signoff/pending) holds the flow rows, the missed drift stretch row, which gates nothing, and
+the parts of the specification not built yet.
 
 ## 3. Set-up and use
 
