@@ -79,13 +79,13 @@ xnalow alow rref_12 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29
 * release timer
 * A copy of the reference charges the timer from 0 V once dvdd is good and AVDD is above about 2.4 V, so both
 * power-up orders start the same delay. The timer is emptied at once when dvdd falls below the trip.
-* The charge is a full copy of the reference into 3 pF: with a tenth of it into 0.3 pF the released timer
-* sat at AVDD through a device carrying no current, and whole-circuit operating points failed to converge.
-xptime ptime pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy of pref, 0.4 uA: holds the released timer firmly enough for an operating point
+* The charge is ten copies of the reference into 30 pF: with 40 nA into 0.3 pF (or 0.4 uA into 3 pF) the
+* released timer was held at AVDD so weakly that whole-circuit operating points failed to converge.
+xptime ptime pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 x pref, 4 uA: holds the released timer firmly enough for an operating point
 xptimew timer bad ptime avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum size
-xnclow timer alow vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 3 pF in tens of ns
-xnclear timer bad vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 3 pF in tens of ns
-xctime vee timer vee vee sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 3 pF gate: about 20 us at tt
+xnclow timer alow vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 30 pF in well under 1 us
+xnclear timer bad vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 30 pF in well under 1 us
+xctime vee timer vee vee sky130_fd_pr__nfet_g5v0d10v5 w=500 l=20 ad=145 as=145 pd=1000.58 ps=1000.58 $ 30 pF gate: about 20 us at tt
 
 * timer to hold, Schmitt trigger
 * No feedback goes back onto the timer: a keeper there closed at the NMOS threshold and cut the delay.

@@ -428,21 +428,21 @@ L=20 so that they run in strong inversion and match (section 2.37). A copy of ab
 is added to the load until det falls, which gives 70 to 90 mV of hysteresis. dvdd reaches only gates, the
 five input inverters and the por_n pull-up, so it carries leakage alone.
 
-Once det has fallen, a 40 nA copy of the reference charges 0.3 pF of 5 V gate (the timer), and a Schmitt
-trigger on the timer drives hold and, through an inverter, run. The timer is held empty while dvdd is
-below the trip, and while AVDD is below 2.1 to 2.6 V (alow, section 2.36). hold drives the latches'
-pull-downs, the tails (through run) and por_n. por_n is pulled low by a 5 V NMOS and pulled up to dvdd by
-a 5 V PMOS in its own n-well on dvdd, whose gate swings to AVDD while it is off. That PMOS has 1.62 V of
-gate drive at ss_cold once released, enough for the few fF of cell inputs, and neither device carries
-current once por_n has settled.
+Once det has fallen, a 4 uA copy of the reference (ten times it) charges 30 pF of 5 V gate (the timer,
+section 2.44), and a Schmitt trigger on the timer drives hold and, through an inverter, run. The timer is
+held empty while dvdd is below the trip, and while AVDD is below 2.1 to 2.6 V (alow, section 2.36). hold
+drives the latches' pull-downs, the tails (through run) and por_n. por_n is pulled low by a 5 V NMOS and
+pulled up to dvdd by a 5 V PMOS in its own n-well on dvdd, whose gate swings to AVDD while it is off. That
+PMOS has 1.62 V of gate drive at ss_cold once released, enough for the few fF of cell inputs, and neither
+device carries current once por_n has settled.
 
 The release window is 1.3 to 1.55 V. Below about 1.3 V the 1.8 V cells cannot be trusted to hold a reset
 at ff_hot, and the upper bound leaves 70 mV below the 1.62 V floor of dvdd for AVDD, temperature, mismatch
-and ramp rate. The timer adds about 30 mV on a ramp of 1 ms. The trip follows the reference current, so it
+and ramp rate. The timer adds about 40 mV on a ramp of 1 ms. The trip follows the reference current, so it
 moves with AVDD: away from the three corners the release ranged from 1.381 V (ff, 70 C, AVDD 4.75 V) to
 1.510 V (ss, 0 C, AVDD 5.25 V), and the hold level stayed at or above 1.271 V (ff, 70 C, AVDD 4.75 V). Six
 mismatch samples spread the release over 6 mV at ss_cold and 13 mV at ff_hot. These figures are from
-blk_ls run by hand.
+blk_ls run by hand with the first, smaller timer; the present one releases about 10 mV later (section 2.44).
 
 The blk_ls bench gave the following figures (``signoff sim signoff/cravix.toml blk_ls --corner tt``,
 ``ss_cold`` and ``ff_hot``, schematic, 2026-12-25).
@@ -450,11 +450,11 @@ The blk_ls bench gave the following figures (``signoff sim signoff/cravix.toml b
 =========================================== ========= ========= =========
 Figure                                      tt        ss_cold   ff_hot
 =========================================== ========= ========= =========
-Static trip, rising dvdd (V)                1.411     1.429     1.405
-por_n release, dvdd ramp of 1 ms (V)        1.443     1.461     1.436
-Reset again, dvdd ramp of 1 ms (V)          1.336     1.360     1.319
-Delay from trip to release (us)             17.6      20.0      15.4
-Held after AVDD reaches 95% in 20 us (us)   11.7      14.4      8.2
+Static trip, rising dvdd (V)                1.412     1.429     1.405
+por_n release, dvdd ramp of 1 ms (V)        1.452     1.469     1.443
+Reset again, dvdd ramp of 1 ms (V)          1.336     1.360     1.320
+Delay from trip to release (us)             21.8      24.8      19.1
+Held after AVDD reaches 95% in 20 us (us)   15.0      19.2      11.5
 AVDD current, static (uA)                   0.666     0.565     0.812
 dvdd current, static (nA)                   0.014     0.010     0.095
 Worst shifter delay, 50 fF (ns)             2.2       2.8       1.9
@@ -889,7 +889,8 @@ Their threshold mismatch moved the load current by several percent, and the rele
 mismatch samples at ff_hot gave 1.504 to 1.569 V, two of them above the 1.55 V bound, and eight at ss_cold
 1.476 to 1.516 V (blk_ls run by hand with mismatch on, 2026-12-25). Fix: diode and load at W=1 L=20, in
 strong inversion with five times the area, and the smaller copies (hysteresis, timer, alow) as four W=0.42
-L=20 devices in series. The same samples then spread over 6 mV (ss_cold) and 13 mV (ff_hot).
+L=20 devices in series (the timer's copy later grew to W=10, section 2.44). The same samples then spread
+over 6 mV (ss_cold) and 13 mV (ff_hot).
 
 2.38 Trim range short of +3.5% with steps of an eighth of a unit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -955,26 +956,32 @@ operating point that fell to ngspice's transient fallback and returned a false s
 benches at ss_cold, 0 C, 5.25 V, 1 mA (VRESET -0.48 V), one run of the ib bench and of the short bench
 at ss_cold, 0 C, 5.25 V (and short at ff_hot, ss_cold 70 C and tt 0 C), one loop run at ff_hot, ESR 100
 mOhm, 0 mA, 0 C, 4.75 V, and the model's whole-circuit deck at ss_cold and ff_hot. The goals and both
-circuit faults then failed with their rows. The dc point alone, run by hand from the CI's run folder:
-with trim_ls replaced by ideal select lines at code 0 the operating point converges (dynamic gmin
-stepping, VRESET 2.7009 V); with trim_ls, with or without the detector and latch seeds, it does not.
-With hold forced to VEE and run to AVDD inside trim_ls it converges too (2.7009 V), so the detector's
-decision is what Newton and gmin stepping cannot find. .option noopiter or itl1=500 gives the right
-point for the dc and psrr decks, but neither cures the ib deck's sweep, and noopiter alone fails the
-loop point that itl1=500 passes. The failing points sit where the detector's trip is highest: its
-reference current comes from AVDD through a resistor string, so the trip rises with AVDD, to about
-1.51 V at ss, 0 C, 5.25 V (blk_ls run by hand), only 0.11 V below dvdd at ss_cold (1.62 V). With the
-sense device's source on VEE instead of its 250 kOhm (a trip about 0.07 V lower), the dc, ib and loop
-points above converge to their right values (VRESET 2.7009 V, ib0_change 0.054%, VRESET margin 89.9
-deg; run by hand from the CI's run folders, 2026-12-25), which supports that cause; the detector's own
-rows (release, hold, code 0 in both orders) were not rerun with it. Not fixed yet: the remedy belongs in
-trim_ls (a trip that does not follow AVDD, with more room below 1.62 V) rather than in the solver's
-options.
+circuit faults then failed with their rows. A hand run of the CI's own run folders gives the same
+failures only with signoff's ngspice start-up file (``ngbehavior=hsa``); without it the dc point
+converged, which hid the failure in the first hand runs.
+
+Cause: the release timer. Once released it sits at AVDD, held there only by its charge source, a 40 nA
+copy of the reference (four W=0.42 L=20 PMOS in series) now carrying no current. Newton's iterates of
+the detector's other nodes move the clear switches a little, the weakly held timer swings with them, and
+the Schmitt trigger behind it flips hold, run, the latches and por_n. With the CI's dc, psrr and
+short decks swapped to each variant (runs by hand from the CI's run folders, 2026-12-25): the original
+cell fell to the transient fallback; a charge source of 0.4 uA still did in one of the short bench's dc
+sweeps (tt, 0 C, 5.25 V: VDD's droop current read 0.035 mA instead of 4.2 mA); a linear 3.3 MOhm charge
+resistor did in the dc point; a keeper from AVDD gated by hold converged in the dc point but still fell
+back in that sweep, and in blk_ls its loop closed at once, so the release delay fell to 0.2 us at the
+three corners; 4 uA and more converged everywhere. A lower detector trip
+(the sense device's source resistor shorted), tried first, changed none of this: the trip was not the
+cause. Solver options were not used: itl1 and itl2 at 500 only slowed the runs.
+
+Fix: the timer's charge is ten copies of the reference (one PMOS W=10 L=20, 4 uA at tt) into 30 pF of
+5 V NMOS gate (W=500 L=20, about 10,000 um2), so the delay stays about 20 us; the clear switches grow
+to W=2 so that they still empty the timer in well under 1 us. The charge flows only while the timer
+rises, so the static current of trim_ls is unchanged.
 
 The same run spent 4229 s (70 minutes) on the rows of cravix.toml on 8 cores, against the 30-minute aim
 for the whole of CI. The largest parts are tran with the logic (30 runs, 48 CPU-minutes, the nine frame
 runs about 200 s each), short (12 runs of repeated operating points, each with gmin stepping, about 20
-minutes a run on a loaded machine) and powerup (90 runs).
+minutes a run on a loaded machine, most of it spent in the transient fallback) and powerup (90 runs).
 
 3. Seen and not acted on
 ------------------------
