@@ -95,8 +95,6 @@ xpst3 vee hold pst avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1
 xnst1 nst timer vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=1: less crossover on the slow timer
 xnst2 hold timer nst vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=1: less crossover on the slow timer
 xnst3 avdd hold nst vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts the rising trip toward 3 V
-xprun run hold avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: five tails to drive
-xnrun run hold vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: five tails to drive
 
 * reset to the logic
 * The pull-up is a 5 V PMOS in its own well on dvdd, so its gate can swing to AVDD while it is off.
@@ -106,19 +104,22 @@ xppor por_n hold dvdd dvdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 * ------------------------------------------------------------------------------------------------
 * Level shifters
 * ------------------------------------------------------------------------------------------------
-* Each latch is reset to the code-0 state by a pull-down on nb while hold is high, and its input pair is
-* cut off at the tail so that no input can fight the reset. na falls when the code bit is high, nb when
-* it is low. Bit 4 takes its outputs from the other side, for offset binary.
+* Each latch is set to the code-0 state by a pull-down on nb while hold is high and by a pull-up on na
+* while good is low. After power-up the logic is in reset while hold is high, so its inputs agree; as dvdd
+* falls the inputs still hold a code, and the pull-up on na outdrives them. The input pairs have no tail
+* switch: with their tails cut off by the detector, whole-circuit operating points failed to converge.
+* na falls when the code bit is high, nb when it is low. Bit 4 takes its outputs from the other side, for
+* offset binary.
 
 * bit 4
 xpinv4 coden4 code4 dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5: low leakage on dvdd
 xninv4 coden4 code4 vee vee sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5: low leakage on dvdd
 xplata4 na4 nb4 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load: input wins at 1.62 V, ss_cold
 xplatb4 nb4 na4 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load: input wins at 1.62 V, ss_cold
-xnina4 na4 code4 tail4 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
-xninb4 nb4 coden4 tail4 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
-xntail4 tail4 run vee vee sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the input: little drop
+xnina4 na4 code4 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
+xninb4 nb4 coden4 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
 xnforce4 nb4 hold vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ beats a fully-on load
+xpforce4 na4 good avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outdrives an input near the 1.36 V hold level
 xpsel4 sel4 nb4 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF of switch gate in a few ns
 xnsel4 sel4 nb4 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 fF of switch gate in a few ns
 xpselb4 selb4 na4 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF of switch gate in a few ns
@@ -129,10 +130,10 @@ xpinv3 coden3 code3 dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=
 xninv3 coden3 code3 vee vee sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5: low leakage on dvdd
 xplata3 na3 nb3 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load: input wins at 1.62 V, ss_cold
 xplatb3 nb3 na3 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load: input wins at 1.62 V, ss_cold
-xnina3 na3 code3 tail3 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
-xninb3 nb3 coden3 tail3 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
-xntail3 tail3 run vee vee sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the input: little drop
+xnina3 na3 code3 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
+xninb3 nb3 coden3 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
 xnforce3 nb3 hold vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ beats a fully-on load
+xpforce3 na3 good avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outdrives an input near the 1.36 V hold level
 xpsel3 sel3 na3 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF of switch gate in a few ns
 xnsel3 sel3 na3 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 fF of switch gate in a few ns
 xpselb3 selb3 nb3 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF of switch gate in a few ns
@@ -143,10 +144,10 @@ xpinv2 coden2 code2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=
 xninv2 coden2 code2 vee vee sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5: low leakage on dvdd
 xplata2 na2 nb2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load: input wins at 1.62 V, ss_cold
 xplatb2 nb2 na2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load: input wins at 1.62 V, ss_cold
-xnina2 na2 code2 tail2 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
-xninb2 nb2 coden2 tail2 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
-xntail2 tail2 run vee vee sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the input: little drop
+xnina2 na2 code2 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
+xninb2 nb2 coden2 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
 xnforce2 nb2 hold vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ beats a fully-on load
+xpforce2 na2 good avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outdrives an input near the 1.36 V hold level
 xpsel2 sel2 na2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF of switch gate in a few ns
 xnsel2 sel2 na2 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 fF of switch gate in a few ns
 xpselb2 selb2 nb2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF of switch gate in a few ns
@@ -157,10 +158,10 @@ xpinv1 coden1 code1 dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=
 xninv1 coden1 code1 vee vee sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5: low leakage on dvdd
 xplata1 na1 nb1 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load: input wins at 1.62 V, ss_cold
 xplatb1 nb1 na1 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load: input wins at 1.62 V, ss_cold
-xnina1 na1 code1 tail1 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
-xninb1 nb1 coden1 tail1 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
-xntail1 tail1 run vee vee sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the input: little drop
+xnina1 na1 code1 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
+xninb1 nb1 coden1 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
 xnforce1 nb1 hold vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ beats a fully-on load
+xpforce1 na1 good avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outdrives an input near the 1.36 V hold level
 xpsel1 sel1 na1 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF of switch gate in a few ns
 xnsel1 sel1 na1 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 fF of switch gate in a few ns
 xpselb1 selb1 nb1 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF of switch gate in a few ns
@@ -171,10 +172,10 @@ xpinv0 coden0 code0 dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=
 xninv0 coden0 code0 vee vee sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5: low leakage on dvdd
 xplata0 na0 nb0 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load: input wins at 1.62 V, ss_cold
 xplatb0 nb0 na0 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load: input wins at 1.62 V, ss_cold
-xnina0 na0 code0 tail0 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
-xninb0 nb0 coden0 tail0 vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
-xntail0 tail0 run vee vee sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the input: little drop
+xnina0 na0 code0 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
+xninb0 nb0 coden0 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: 0.7 V of overdrive at ss_cold
 xnforce0 nb0 hold vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ beats a fully-on load
+xpforce0 na0 good avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outdrives an input near the 1.36 V hold level
 xpsel0 sel0 na0 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF of switch gate in a few ns
 xnsel0 sel0 na0 vee vee sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 fF of switch gate in a few ns
 xpselb0 selb0 nb0 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF of switch gate in a few ns

@@ -408,10 +408,14 @@ it must win against a fully-on load with little overdrive. Each latch node drive
 inverters drive sel and selb, so the switch gates (up to 50 fF) never load the latch. Bit 4 takes its
 outputs from the opposite latch nodes, which gives offset binary with no extra gate.
 
-The pair's sources share a tail NMOS gated by run. While the detector holds, the tail is off and a
-pull-down on nb, gated by hold, sets every latch to the code-0 state, so neither the latch's power-up
-state nor the inputs can choose the code. Once switched, a latch draws no current: the AVDD current at
-code 0 and at code +10 differs by less than 0.5 nA.
+The pair's sources sit on VEE. While the detector holds, a pull-down on nb (W=0.42 L=0.5, gated by hold)
+sets every latch to the code-0 state, so the latch's power-up state cannot choose the code. While dvdd is
+below the detector's trip, a pull-up on na (5 V PMOS W=2 L=0.5, gated by good) also holds the other node,
+so inputs that still carry a code as dvdd falls cannot choose it either; after power-up the logic is in
+reset for as long as hold is high, so its inputs are at code 0 then. An earlier cut switched the pairs'
+tails off with the detector instead; that made whole-circuit operating points fail (section 2.44). Once
+switched, a latch draws no current: the AVDD current at code 0 and at code +10 differs by less than 0.5
+nA.
 
 1.17 dvdd detector
 ~~~~~~~~~~~~~~~~~~
@@ -429,12 +433,11 @@ is added to the load until det falls, which gives 70 to 90 mV of hysteresis. dvd
 five input inverters and the por_n pull-up, so it carries leakage alone.
 
 Once det has fallen, a 4 uA copy of the reference (ten times it) charges 30 pF of 5 V gate (the timer,
-section 2.44), and a Schmitt trigger on the timer drives hold and, through an inverter, run. The timer is
-held empty while dvdd is below the trip, and while AVDD is below 2.1 to 2.6 V (alow, section 2.36). hold
-drives the latches' pull-downs, the tails (through run) and por_n. por_n is pulled low by a 5 V NMOS and
-pulled up to dvdd by a 5 V PMOS in its own n-well on dvdd, whose gate swings to AVDD while it is off. That
-PMOS has 1.62 V of gate drive at ss_cold once released, enough for the few fF of cell inputs, and neither
-device carries current once por_n has settled.
+section 2.44), and a Schmitt trigger on the timer drives hold. The timer is held empty while dvdd is below
+the trip, and while AVDD is below 2.1 to 2.6 V (alow, section 2.36). hold drives the latches' pull-downs
+and por_n. por_n is pulled low by a 5 V NMOS and pulled up to dvdd by a 5 V PMOS in its own n-well on
+dvdd, whose gate swings to AVDD while it is off. That PMOS has 1.62 V of gate drive at ss_cold once
+released, enough for the few fF of cell inputs, and neither device carries current once por_n has settled.
 
 The release window is 1.3 to 1.55 V. Below about 1.3 V the 1.8 V cells cannot be trusted to hold a reset
 at ff_hot, and the upper bound leaves 70 mV below the 1.62 V floor of dvdd for AVDD, temperature, mismatch
@@ -451,13 +454,13 @@ The blk_ls bench gave the following figures (``signoff sim signoff/cravix.toml b
 Figure                                      tt        ss_cold   ff_hot
 =========================================== ========= ========= =========
 Static trip, rising dvdd (V)                1.412     1.429     1.405
-por_n release, dvdd ramp of 1 ms (V)        1.452     1.469     1.443
-Reset again, dvdd ramp of 1 ms (V)          1.336     1.360     1.320
-Delay from trip to release (us)             21.8      24.8      19.1
-Held after AVDD reaches 95% in 20 us (us)   15.0      19.2      11.5
+por_n release, dvdd ramp of 1 ms (V)        1.452     1.471     1.445
+Reset again, dvdd ramp of 1 ms (V)          1.336     1.360     1.319
+Delay from trip to release (us)             21.7      25.7      20.0
+Held after AVDD reaches 95% in 20 us (us)   15.4      19.7      12.1
 AVDD current, static (uA)                   0.666     0.565     0.812
 dvdd current, static (nA)                   0.014     0.010     0.095
-Worst shifter delay, 50 fF (ns)             2.2       2.8       1.9
+Worst shifter delay, 50 fF (ns)             2.3       2.8       1.9
 =========================================== ========= ========= =========
 
 In both power-up orders, with the latches seeded at code -1 or the flops' stand-in at code -1, every output
@@ -960,23 +963,34 @@ circuit faults then failed with their rows. A hand run of the CI's own run folde
 failures only with signoff's ngspice start-up file (``ngbehavior=hsa``); without it the dc point
 converged, which hid the failure in the first hand runs.
 
-Cause: the release timer. Once released it sits at AVDD, held there only by its charge source, a 40 nA
-copy of the reference (four W=0.42 L=20 PMOS in series) now carrying no current. Newton's iterates of
-the detector's other nodes move the clear switches a little, the weakly held timer swings with them, and
-the Schmitt trigger behind it flips hold, run, the latches and por_n. With the CI's dc, psrr and
-short decks swapped to each variant (runs by hand from the CI's run folders, 2026-12-25): the original
-cell fell to the transient fallback; a charge source of 0.4 uA still did in one of the short bench's dc
-sweeps (tt, 0 C, 5.25 V: VDD's droop current read 0.035 mA instead of 4.2 mA); a linear 3.3 MOhm charge
-resistor did in the dc point; a keeper from AVDD gated by hold converged in the dc point but still fell
-back in that sweep, and in blk_ls its loop closed at once, so the release delay fell to 0.2 us at the
-three corners; 4 uA and more converged everywhere. A lower detector trip
-(the sense device's source resistor shorted), tried first, changed none of this: the trip was not the
-cause. Solver options were not used: itl1 and itl2 at 500 only slowed the runs.
+Two changes to trim_ls cured it; neither is a solver option. The runs below are by hand, 2026-12-25,
+with signoff's start-up file, on op-only copies of the CI's run folders (312 decks of dc, ib, limit, loop
+and noise from a8f3f54's run, 180 from a later one) with the trim_ls under test swapped in; "fallbacks"
+counts decks that fell to the transient fallback.
 
-Fix: the timer's charge is ten copies of the reference (one PMOS W=10 L=20, 4 uA at tt) into 30 pF of
-5 V NMOS gate (W=500 L=20, about 10,000 um2), so the delay stays about 20 us; the clear switches grow
-to W=2 so that they still empty the timer in well under 1 us. The charge flows only while the timer
-rises, so the static current of trim_ls is unchanged.
+- The release timer. Once released it sat at AVDD, held there only by a 40 nA charge source (four W=0.42
+  L=20 PMOS in series) carrying no current. Each of the failing dc, psrr and ib points converged when the
+  charge was made stronger (0.4 uA, 4 uA or more), though 0.4 uA still failed in one of the short
+  bench's dc sweeps (tt, 0 C, 5.25 V: VDD's droop current read 0.035 mA instead of 4.2 mA). A keeper
+  from AVDD gated by hold also made the dc point converge, but its loop closed at once in blk_ls (release
+  delay 0.2 us at the three corners), so it was not kept. Fix: ten copies of the reference (one PMOS
+  W=10 L=20, 4 uA at tt) into 30 pF of 5 V NMOS gate (W=500 L=20, about 10,000 um2), so the delay stays
+  about 20 us; the clear switches grow to W=2 so that they still empty the timer in well under 1 us.
+  The charge flows only while the timer rises, so the static current is unchanged.
+- The latches' tails. With the 4 uA timer a clean-clone CI run still lost one loop run (ss_cold, ESR 100
+  mOhm, 1 mA, 0 C, 4.75 V: all twelve operating points fell back), and the 312 decks gave 9 fallbacks (7
+  without the detector and latch seeds), all at ss_cold, 1 mA, among the mismatch samples. With ideal
+  select lines in place of the shifters, or an ideal detector (hold at VEE, run at AVDD), the 312 decks
+  gave none; with the tails on AVDD and the nb pull-down kept, none; with the tails gated and no
+  pull-down, one. The tails, cut off by run while hold is high, were what coupled the detector's
+  bistable states into the latches. Fix: no tails (the pairs' sources on VEE), and the job of the cut-off
+  (no input may fight the reset as dvdd falls) taken by a 5 V PMOS pull-up on na (W=2 L=0.5) gated by
+  good, which is low whenever dvdd is below the trip. Gated by run instead, the same pull-up gave 10
+  fallbacks. The run inverter, left driving nothing, was removed. Result: 0 fallbacks in the 312 decks
+  and in the 180, with the seeds removed from every bench and from the model's whole-circuit deck.
+
+A lower detector trip (the sense device's source resistor shorted), tried first, moved the failing set
+but cured nothing; the trip was not the cause. itl1 and itl2 at 500 only slowed the runs.
 
 The same run spent 4229 s (70 minutes) on the rows of cravix.toml on 8 cores, against the 30-minute aim
 for the whole of CI. The largest parts are tran with the logic (30 runs, 48 CPU-minutes, the nine frame

@@ -157,7 +157,7 @@ and every other block as schematic, and their figures are in the README's result
        (VRESET 2.59 to 2.80 V)
      - serious
      - trim_ls holds the shifters at code 0 and pulls the logic's por_n low until dvdd has been above
-       about 1.44 V for about 18 us, and while AVDD is below about 2.4 V
+       about 1.45 V for about 20 us, and while AVDD is below about 2.4 V
      - rows powerup_dvdd_high, powerup_dvdd_low, powerup_dvdd_up (both supply orders, rst_n tied high, 0/70
        C, every corner); rows ls_code0_* (blk_ls, latches seeded at code -1); row logic_reset (Icarus)
    * - T5

@@ -293,12 +293,6 @@ def whole_deck(env, points):
              # the well switches can defeat gmin and source stepping
              ".nodeset v(vreset)=2.7 v(vcc)=4.2 v(vdd)=4.2 v(vccc)=4.2 v(vref)=0.64 v(xdut.pb)=3.3",
              "+ v(xdut.pbc)=2.55 v(xdut.xiref.det)=0 v(xdut.xiref.run)=5",
-             # the dvdd detector released and the level shifters' latches at code 0
-             ".nodeset v(xdut.xls.det)=0.16 v(xdut.xls.good)=5 v(xdut.xls.bad)=0 v(xdut.xls.alow)=0",
-             "+ v(xdut.xls.timer)=5 v(xdut.xls.hold)=0 v(xdut.xls.run)=5 v(xdut.xls.pst)=1.36",
-             "+ v(xdut.xls.nst)=0 v(xdut.xls.pref)=3.3 v(xdut.xls.phys)=5",
-             "+ v(xdut.xls.na4)=5 v(xdut.xls.nb4)=0 v(xdut.xls.na3)=5 v(xdut.xls.nb3)=0 v(xdut.xls.na2)=5",
-             "+ v(xdut.xls.nb2)=0 v(xdut.xls.na1)=5 v(xdut.xls.nb1)=0 v(xdut.xls.na0)=5 v(xdut.xls.nb0)=0",
              ".control", control_points(load_conditions(points), output_body()), ".endc", ".end", ""]
     return "\n".join(lines)
 

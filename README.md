@@ -29,7 +29,7 @@ VRESET is trimmed through its reference resistor R0: a 5-bit two's complement co
 is loaded over the serial port (frame of eight bits, MSB first: command 101 write or 110 read, then the
 code; SDO shifts out the error bit, two zeros and the code) into trim_ctrl, synthesised sky130_fd_sc_hd
 logic on DVDD, and level shifters carry it to AVDD. A DVDD detector holds the logic in reset and the
-shifters at code 0 until DVDD has been up for about 18 us, so the code is 0 after power-up in either
+shifters at code 0 until DVDD has been up for about 20 us, so the code is 0 after power-up in either
 order of the supplies.
 
 ## 1. Block diagram
