@@ -992,6 +992,12 @@ counts decks that fell to the transient fallback.
 A lower detector trip (the sense device's source resistor shorted), tried first, moved the failing set
 but cured nothing; the trip was not the cause. itl1 and itl2 at 500 only slowed the runs.
 
+The clean-clone CI run of 1dd9f2d (2026-12-25) met every row of cravix.toml but the flow's. One operating
+point inside a dc sweep of the short bench (ff_hot, 0 C, 5.25 V) still fell to the transient fallback;
+every figure of that run lies within 0.7 uA of the run without the trim (6812263), except three peak
+currents of the short transient, which differ by at most 0.32 mA of 19-26 mA, so the point is noted here
+and not mended. The rows of cravix.toml took 4182 s of that run.
+
 The same run spent 4229 s (70 minutes) on the rows of cravix.toml on 8 cores, against the 30-minute aim
 for the whole of CI. The largest parts are tran with the logic (30 runs, 48 CPU-minutes, the nine frame
 runs about 200 s each), short (12 runs of repeated operating points, each with gmin stepping, about 20

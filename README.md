@@ -71,7 +71,7 @@ The design's files are listed below.
 
 ## 2. Results
 
-Every analog figure below is from `.ci/run` on a clean clone of 34d4040 on 2026-12-25, that is, `make check`:
+Every figure below is from `.ci/run` on a clean clone of 1dd9f2d on 2026-12-25, that is, `make check`:
 pytest, then `signoff run` of signoff/cravix.toml, signoff/crossings.toml and signoff/ref_core.toml. In
 cravix.toml and crossings.toml the reference core is extracted from its layout (capacitance only) and every
 other block is the schematic; ref_core.toml judges the drawn core alone. The corners are tt (5.0 V, 27 C),
@@ -85,21 +85,21 @@ The rows of the specification are listed first.
 |---|---|---|---|---|
 | function_tt, function, startup: VRESET, VCC, VREF, IB0, IB1 up (1 us and 1 ms ramps, 0/70 C, 4.75/5.25 V) | 5 | 7 | 7 | met |
 | function_all_tt, function_all: all seven outputs up | 7 | 7 | 7 | met |
-| vreset: VRESET, 4.75-5.25 V, 0-70 C, 0-1 mA, core extracted | 2.619-2.781 V | 2.7234 V (ss_cold, 27 C, 5.25 V, 0 mA) | 2.6920-2.7234 V | met |
+| vreset: VRESET, 4.75-5.25 V, 0-70 C, 0-1 mA, core extracted, trim code 0 | 2.619-2.781 V | 2.7233 V (ss_cold, 27 C, 5.25 V, 0 mA) | 2.6919-2.7233 V | met |
 | vcc, vdd, vccc: same conditions | 4.074-4.326 V | 4.2375 V (ss_cold, 27 C, 5.25 V, 0 mA) | 4.1889-4.2375 V | met |
-| vreset_mismatch: mean +- 3 sigma, tt | 2.619-2.781 V | 2.7535 V (0 mA) | 2.6718-2.7535 V | met |
-| vcc_mismatch, vdd_mismatch, vccc_mismatch | 4.074-4.326 V | 4.2836 V (VCCC, 0 mA) | 4.1571-4.2836 V | met |
-| vreset_sigma, vcc_sigma, vdd_sigma, vccc_sigma (reported) | - | 12.4, 17.4, 16.1, 19.3 mV | | reported |
-| vreset_noise: 10 Hz-100 kHz, tt, 0/27/70 C, 0/1 mA | 200 uVrms | 76.8 uVrms (70 C, 1 mA) | 62.3-76.8 | met |
-| vreset_noise_low (stretch) | 100 uVrms | 76.8 uVrms | | met (stretch) |
+| vreset_mismatch: mean +- 3 sigma, tt | 2.619-2.781 V | 2.7569 V (0 mA) | 2.6704-2.7569 V | met |
+| vcc_mismatch, vdd_mismatch, vccc_mismatch | 4.074-4.326 V | 4.2850 V (VDD, 0 mA) | 4.1619-4.2850 V | met |
+| vreset_sigma, vcc_sigma, vdd_sigma, vccc_sigma (reported) | - | 13.2, 16.7, 18.7, 17.8 mV | | reported |
+| vreset_noise: 10 Hz-100 kHz, tt, 0/27/70 C, 0/1 mA | 200 uVrms | 76.5 uVrms (70 C, 1 mA) | 62.2-76.5 | met |
+| vreset_noise_low (stretch) | 100 uVrms | 76.5 uVrms | | met (stretch) |
 | ib0_change, ib1_change: pin 0.6-4.5 V | 2 % | 0.055 % (ss_cold, 0 C, 4.75 V) | 0.050-0.055 % | met |
 | ib_absolute: IB0 at 2.5 V (reported) | - | 30.7 uA at tt | 27.5-34.6 uA | reported |
 | vref (reported) | - | 0.640 V at tt | 0.635-0.640 V | reported |
-| vreset_psrr: 1 kHz, 0/1 mA, 0/70 C, 4.75/5.25 V | 45 dB | 53.1 dB (ss_cold, 70 C, 5.25 V, 1 mA) | 53.1-56.6 dB | met |
+| vreset_psrr: 1 kHz, 0/1 mA, 0/70 C, 4.75/5.25 V | 45 dB | 49.0 dB (ss_cold, 70 C, 5.25 V, 1 mA) | 49.0-51.5 dB at ss_cold | met |
 | vreset_pm: 0/1 mA, ESR 10/100 mOhm, 0/70 C, 4.75/5.25 V | 45 deg | 53.5 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 53.5-90.0 | met |
 | vcc_pm, vdd_pm, vccc_pm | 45 deg | 63.1 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 63.1-90.0 | met |
 | iref_pm: each reference loop, 0/70 C, 4.75/5.25 V | 45 deg | 56.0 deg (ff_hot, 0 C, 4.75 V) | 56.0-69.6 | met |
-| iq: no load, from a transient, tt (the plan's budget is 140 uA) | 150 uA | 136.0 uA | | met |
+| iq: no load, dvdd included, clk at 20 MHz, csb high, tt | 150 uA | 136.8 uA (dvdd 0.16 uA) | | met |
 | vreset_drift (stretch) | 50 ppm/C | 93.6 ppm/C (ss_cold) | 82.8-93.6 | missed (stretch) |
 | model_vreset: Verilog-A model against transistors, 0/27/70 C, 4.75/5.25 V, 0/1 mA | 10 mV | 0.23 mV (ss_cold) | 0.17-0.23 mV | met |
 | core_area (reported) | - | 6919 um2 | | reported |
@@ -118,19 +118,32 @@ The rows and goals of the project's own configuration follow. Their bounds are t
 | vreset_droop ... vccc_droop: current at which the output falls 1% | at least 2 mA | 2.98 mA (VCC, ff_hot, 0 C) | met |
 | vreset_recovery ... vccc_recovery: within 1% 400 us after a 200 us short | 1 | 1 | met |
 | vreset_limit_pm ... vccc_limit_pm: current-limit loop margin | 45 deg | 80.1 deg (ff_hot, 0 C, 5.25 V) | met |
-| vreset_mismatch_corners ... vccc_mismatch_corners: ss_cold and ff_hot | 2.619-2.781 V, 4.074-4.326 V | 2.6593-2.7467 V, 4.1376-4.2723 V (ss_cold) | met |
+| vreset_mismatch_corners ... vccc_mismatch_corners: ss_cold and ff_hot | 2.619-2.781 V, 4.074-4.326 V | 2.6582-2.7500 V, 4.1420-4.2744 V (ss_cold) | met |
 | vref_powerup_peak: highest VREF through 1 us-20 ms ramps, pauses at 3.0-4.5 V, 0/70 C | 0.715 V | 0.641 V (ss_cold, 70 C, 1 us ramp, pause at 3.0 V) | met |
 | ib0_powerup_peak, ib1_powerup_peak: the same for IB0 and IB1 | 37.5 uA | 36.5 uA (ff_hot, 0 C, 1 us ramp, pause at 3.0 V; it settles at 35.9 uA) | met |
 | powerup_up: seven outputs up 1 ms after each ramp | 7 | 7 | met |
 | dip_junction: forward bias beside the pass devices, AVDD to 0 V and to 3 V for 100 us | 0.3 V | 0.181 V (ss_cold, 70 C, 0 V) | met |
-| dip_reverse: current back into AVDD in the same dips | 1 mA | 0.754 mA (ss_cold, 70 C, 0 V) | met |
+| dip_reverse: current back into AVDD in the same dips | 1 mA | 0.893 mA (ss_cold, 70 C, 0 V) | met |
 | dip_back: seven outputs back 1 ms after the dip | 7 | 7 | met |
 | vref_step: VREF move on a 1 us step between 4.75 and 5.25 V | 1 mV | 0.71 mV (ff_hot, 70 C) | met |
 | ib0_step, ib1_step: IB0 and IB1 move on the same step | 0.5 % | 0.39 % (ss_cold, 0 C) | met |
+| trim_lsb: VRESET's LSB, the code counted from -16 to +15 at the shifters' inputs, 27 C, 5.0 V, 0 mA | 0.20-0.30 % | 0.2686 % (ss_cold) | met |
+| trim_step_min, trim_step_max: every step against the LSB | 0.5-1.5 LSB | 1.0691-1.0751 LSB | met |
+| trim_range_low, trim_range_high: codes -16 and +15 against code 0 | -3.5 %, +3.5 % | -4.277 % and +4.011 % (ff_hot) | met |
+| trim_repeat: vr at code 0 repeated at the end of the count | 1 mV | 0.044 mV (ss_cold) | met |
+| trim_settle: vr 1 ms after a jump from -16 to +15 and back | 1 mV | 0.092 mV (ss_cold) | met |
+| trim_move: VRESET's move on a serial write of +6 through the pins (tran, frame = 1) against six nominal LSBs | 0.8-1.2 | 1.0693-1.0774 | met |
+| iq_budget: the plan's budget for iq | 140 uA | 136.8 uA (tt) | met |
+| powerup_dvdd_high, powerup_dvdd_low: VRESET throughout, dvdd after AVDD or first, rst_n high, 0/70 C | 2.619-2.781 V | 2.6845-2.7175 V (ss_cold) | met |
+| powerup_dvdd_up: seven outputs up at the end | 7 | 7 | met |
+| ls_iq, ls_dvdd: trim_ls current from AVDD and from dvdd, static | 2 uA, 5 nA | 0.811 uA, 0.095 nA (ff_hot) | met |
+| ls_release, ls_hold: dvdd at which the detector releases and resets again, 1 ms ramps | 1.3-1.55 V, at least 1.25 V | 1.445-1.471 V, 1.319 V (ff_hot) | met |
+| ls_hold_after_avdd: reset held after AVDD reaches 95% in 20 us, dvdd first | at least 5 us | 12.1 us (ff_hot) | met |
+| ls_code0_avdd_first, ls_code0_dvdd_fall, ls_code0_dvdd_first, ls_code0_slow_avdd: outputs against code 0 | 0.25 V | 0.16 mV (tt, dvdd first) | met |
 | model_vreset_centre: the model's own VRESET at each corner's temperature and supply, no load | 2.66-2.74 V | 2.7175 V (tt) | met |
-| goals vreset_budget_v, vcc_budget_v, vdd_budget_v, vccc_budget_v: worst corner error + 3 sigma | 0.081 V, 0.126 V | 0.0606, 0.0899, 0.0857, 0.0956 V | met |
-| crossings.toml: mean +- 3 sigma at 17 crossings, 0/1 mA, all four regulated outputs | 2.619-2.781 V, 4.074-4.326 V | 2.6381 V, 4.1051 V (VCCC; both sf, high passives, 0 C, 4.75 V, 1 mA) | met |
-| crossings.toml goals: worst crossing error + 3 x largest sigma | 0.081 V, 0.126 V | 0.0658, 0.0959, 0.0931, 0.1022 V | met |
+| goals vreset_budget_v, vcc_budget_v, vdd_budget_v, vccc_budget_v: worst corner error + 3 sigma | 0.081 V, 0.126 V | 0.0629, 0.0876, 0.0936, 0.0910 V | met |
+| crossings.toml: mean +- 3 sigma at 17 crossings, 0/1 mA, all four regulated outputs | 2.619-2.781 V, 4.074-4.326 V | VRESET 2.6368-2.7642 V (high end at fs, 70 C, 5.25 V, 0 mA), VCC, VDD, VCCC 4.1098-4.2950 V (low end VCCC at sf, high passives, 0 C, 4.75 V, 1 mA) | met |
+| crossings.toml goals: worst crossing error + 3 x largest sigma | 0.081 V, 0.126 V | 0.0680, 0.0935, 0.1006, 0.0974 V | met |
 | ref_core.toml: drc, lvs, pex; r_ratio (R1/R2 = 18.5 within 1%) | | 18.500 at every corner | met |
 | ref_core.toml fault: one R1 segment strapped | caught | caught by lvs | met |
 | cravix.toml fault vreset_diode_body: the upper VRESET diode's body on AVDD | caught | caught by vreset (VRESET 3.12-3.23 V) | met |
@@ -140,15 +153,16 @@ Every run, the crossings and the changes behind these figures are recorded in do
 datasheet), the design notes (Cravix design notes), the review record (Cravix design review record) and
 the crossings record (Cravix crossings record: the 29 crossings of `make crossings`, run on 2026-12-24
 before VDD, VCCC and the S1-S4 changes and not rerun since; crossings.toml, in CI, holds all four
-regulated outputs at 17 crossings). The logic_bench and logic_reset rows and the verdicts are from
-`.ci/run` on a clean clone of 6812263 on 2026-12-25, which adds the trim logic and trim_ls (judged alone
-by blk_ls) to the configuration and leaves the circuit unchanged: it gave the same analog figures (VRESET
-2.6920-2.7234 V, iq 136.0 uA, noise 76.8 uVrms). It ran under `env -i` with an empty HOME, CI=true and
-only the system's bin and sbin folders on PATH, and ended `SIGNOFF OPEN` for cravix.toml, with only the
-six rows of the trim logic's flow open, and `SIGNOFF PASS` for crossings.toml and ref_core.toml, with 166
-pytest cases passed, in 64 min 53 s on 8 cores, most of it shared with a second run that was stopped. The
-pending list (signoff/pending) holds the flow rows, the missed drift stretch row, which gates nothing, and
-the parts of the specification not built yet.
+regulated outputs at 17 crossings). The run above is `.ci/run` under `env -i` with an empty HOME, CI=true
+and only the system's bin and sbin folders on PATH; it ended `SIGNOFF OPEN` for cravix.toml, with only the
+six rows of the trim logic's flow open, and `SIGNOFF PASS` for crossings.toml and ref_core.toml, with 212
+pytest cases passed, in 81 min 46 s on 8 cores (4182 s of it on the rows of cravix.toml). A run of the
+same commit with the ordinary PATH was started beside it and stopped after 28 minutes so that the first
+could finish; that form of the run has no result for this commit. In the run, one operating point inside
+a dc sweep of the short bench (ff_hot, 0 C, 5.25 V) fell to ngspice's transient fallback; its figures
+agree with the run without the trim (Cravix design notes, section 2.44). The pending list
+(signoff/pending) holds the flow rows, the missed drift stretch row, which gates nothing, and the parts
+of the specification not built yet.
 
 ## 3. Set-up and use
 
