@@ -961,7 +961,7 @@ at ss_cold, 0 C, 5.25 V (and short at ff_hot, ss_cold 70 C and tt 0 C), one loop
 mOhm, 0 mA, 0 C, 4.75 V, and the model's whole-circuit deck at ss_cold and ff_hot. The goals and both
 circuit faults then failed with their rows. A hand run of the CI's own run folders gives the same
 failures only with signoff's ngspice start-up file (``ngbehavior=hsa``); without it the dc point
-converged, which hid the failure in the first hand runs.
+converged.
 
 Two changes to trim_ls cured it; neither is a solver option. The runs below are by hand, 2026-12-25,
 with signoff's start-up file, on op-only copies of the CI's run folders (312 decks of dc, ib, limit, loop
@@ -969,28 +969,31 @@ and noise from a8f3f54's run, 180 from a later one) with the trim_ls under test 
 counts decks that fell to the transient fallback.
 
 - The release timer. Once released it sat at AVDD, held there only by a 40 nA charge source (four W=0.42
-  L=20 PMOS in series) carrying no current. Each of the failing dc, psrr and ib points converged when the
-  charge was made stronger (0.4 uA, 4 uA or more), though 0.4 uA still failed in one of the short
-  bench's dc sweeps (tt, 0 C, 5.25 V: VDD's droop current read 0.035 mA instead of 4.2 mA). A keeper
-  from AVDD gated by hold also made the dc point converge, but its loop closed at once in blk_ls (release
-  delay 0.2 us at the three corners), so it was not kept. Fix: ten copies of the reference (one PMOS
-  W=10 L=20, 4 uA at tt) into 30 pF of 5 V NMOS gate (W=500 L=20, about 10,000 um2), so the delay stays
-  about 20 us; the clear switches grow to W=2 so that they still empty the timer in well under 1 us.
-  The charge flows only while the timer rises, so the static current is unchanged.
+  L=20 PMOS in series) carrying no current. The failing dc, psrr and ib points converged with a stronger
+  charge (0.4 uA), though 0.4 uA still failed in one of the short bench's dc sweeps (tt, 0 C, 5.25 V:
+  VDD's droop current read 0.035 mA instead of 4.2 mA). A keeper from AVDD gated by hold also made the dc
+  point converge, but its loop closed at once in blk_ls (release delay 0.2 us at the three corners), so it
+  was not kept. Fix: ten copies of the reference (one PMOS W=10 L=20, 4 uA at tt) into 30 pF of 5 V NMOS
+  gate (W=500 L=20, about 10,000 um2), so the delay stays about 20 us; the clear switches grow to W=2 so
+  that they still empty the timer in well under 1 us. The charge flows only while the timer rises, so the
+  static current is unchanged.
 - The latches' tails. With the 4 uA timer a clean-clone CI run still lost one loop run (ss_cold, ESR 100
   mOhm, 1 mA, 0 C, 4.75 V: all twelve operating points fell back), and the 312 decks gave 9 fallbacks (7
   without the detector and latch seeds), all at ss_cold, 1 mA, among the mismatch samples. With ideal
   select lines in place of the shifters, or an ideal detector (hold at VEE, run at AVDD), the 312 decks
-  gave none; with the tails on AVDD and the nb pull-down kept, none; with the tails gated and no
-  pull-down, one. The tails, cut off by run while hold is high, were what coupled the detector's
-  bistable states into the latches. Fix: no tails (the pairs' sources on VEE), and the job of the cut-off
-  (no input may fight the reset as dvdd falls) taken by a 5 V PMOS pull-up on na (W=2 L=0.5) gated by
-  good, which is low whenever dvdd is below the trip. Gated by run instead, the same pull-up gave 10
-  fallbacks. The run inverter, left driving nothing, was removed. Result: 0 fallbacks in the 312 decks
-  and in the 180, with the seeds removed from every bench and from the model's whole-circuit deck.
+  gave none; with the tails on AVDD and the nb pull-down kept, none; with the tails gated and no pull-
+  down, one. The tails, cut off by run while hold is high, were what coupled the detector's bistable
+  states into the latches. Fix: no tails (the pairs' sources on VEE), and the job of the cut-off (no input
+  may fight the reset as dvdd falls) taken by a 5 V PMOS pull-up on na (W=2 L=0.5) gated by good, which is
+  low whenever dvdd is below the trip. Gated by run instead, the same pull-up gave 10 fallbacks. The run
+  inverter, left driving nothing, was removed. Result: 0 fallbacks in the 312 decks and in the 180, with
+  the seeds removed from every bench and from the model's whole-circuit deck.
 
-A lower detector trip (the sense device's source resistor shorted), tried first, moved the failing set
-but cured nothing; the trip was not the cause. itl1 and itl2 at 500 only slowed the runs.
+Earlier hand runs had pointed at the detector's trip (with the sense device's source resistor shorted,
+some failing points converged); they were not repeated, and the trip was left as it was, since the two
+changes above cured the failures without it. Solver options were tried and not kept: itl1 at 1000 did not
+save the loop point above, and itl1 and itl2 at 500 saved the 0.4 uA timer's short sweep but made it four
+times slower.
 
 The clean-clone CI run of 1dd9f2d (2026-12-25) met every row of cravix.toml but the flow's. One operating
 point inside a dc sweep of the short bench (ff_hot, 0 C, 5.25 V) still fell to the transient fallback;
@@ -998,10 +1001,10 @@ every figure of that run lies within 0.7 uA of the run without the trim (6812263
 currents of the short transient, which differ by at most 0.32 mA of 19-26 mA, so the point is noted here
 and not mended. The rows of cravix.toml took 4182 s of that run.
 
-The same run spent 4229 s (70 minutes) on the rows of cravix.toml on 8 cores, against the 30-minute aim
-for the whole of CI. The largest parts are tran with the logic (30 runs, 48 CPU-minutes, the nine frame
-runs about 200 s each), short (12 runs of repeated operating points, each with gmin stepping, about 20
-minutes a run on a loaded machine, most of it spent in the transient fallback) and powerup (90 runs).
+The run of a8f3f54 spent 4229 s (70 minutes) on the rows of cravix.toml on 8 cores, against the 30-minute
+aim for the whole of CI. The largest parts are tran with the logic (30 runs, 48 CPU-minutes, the nine
+frame runs about 200 s each), short (12 runs of repeated operating points, each with gmin stepping, about
+20 minutes a run on a loaded machine) and powerup (90 runs).
 
 3. Seen and not acted on
 ------------------------
