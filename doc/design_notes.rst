@@ -1009,6 +1009,14 @@ frame runs about 200 s each), short (12 runs of repeated operating points, each 
 3. Seen and not acted on
 ------------------------
 
+- VRESET's supply rejection at 1 kHz fell from 53.1-56.6 dB (clean-clone run of 6812263) to 49.0-51.5 dB
+  once R0 became the trim ladder with its tap tree (51.5 dB at best in the run of a8f3f54, 49.0-51.5 dB
+  in the run of 1dd9f2d, both 2026-12-25). The row vreset_psrr (45 dB) is still met; the path was not
+  run down.
+- The current back into AVDD in a supply dip (row dip_reverse, at most 1 mA) rose from 0.760 mA in the
+  run of a8f3f54 to 0.893 mA in the run of 1dd9f2d (ss_cold, 70 C, AVDD to 0 V). trim_ls is the only
+  block that the dip bench sees changed between them (section 2.44: a 30 pF timer charged to AVDD, no
+  latch tails); what in it raised the figure was not run down.
 - VRESET's output impedance is high at light load (Design review of the Cravix plan, S3). At 0 mA it
   is 320 Ohm at 10 Hz at tt, 486 Ohm at ss_cold and 265 Ohm at ff_hot, and 315, 465 and 262 Ohm at
   1 kHz (``signoff sim signoff/cravix.toml zout --corner tt,ss_cold,ff_hot``, 2026-12-25, schematic

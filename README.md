@@ -95,7 +95,7 @@ The rows of the specification are listed first.
 | ib0_change, ib1_change: pin 0.6-4.5 V | 2 % | 0.055 % (ss_cold, 0 C, 4.75 V) | 0.050-0.055 % | met |
 | ib_absolute: IB0 at 2.5 V (reported) | - | 30.7 uA at tt | 27.5-34.6 uA | reported |
 | vref (reported) | - | 0.640 V at tt | 0.635-0.640 V | reported |
-| vreset_psrr: 1 kHz, 0/1 mA, 0/70 C, 4.75/5.25 V | 45 dB | 49.0 dB (ss_cold, 70 C, 5.25 V, 1 mA) | 49.0-51.5 dB at ss_cold | met |
+| vreset_psrr: 1 kHz, 0/1 mA, 0/70 C, 4.75/5.25 V | 45 dB | 49.0 dB (ss_cold, 70 C, 5.25 V, 1 mA) | 49.0-51.5 dB | met |
 | vreset_pm: 0/1 mA, ESR 10/100 mOhm, 0/70 C, 4.75/5.25 V | 45 deg | 53.5 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 53.5-90.0 | met |
 | vcc_pm, vdd_pm, vccc_pm | 45 deg | 63.1 deg (ss_cold, 0 C, 5.25 V, 1 mA) | 63.1-90.0 | met |
 | iref_pm: each reference loop, 0/70 C, 4.75/5.25 V | 45 deg | 56.0 deg (ff_hot, 0 C, 4.75 V) | 56.0-69.6 | met |
