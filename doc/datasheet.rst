@@ -9,7 +9,15 @@ SKY130 (sky130A) with g5v0d10v5 devices, substrate PNPs, res_high_po resistors a
 capacitors. From one supply AVDD it makes a 2.70 V low-noise pixel-reset supply (VRESET), three 4.20 V
 supplies (VCC for row select, VDD for the digital I/O, VCCC for the output amplifiers' bulk bias), a
 0.64 V gate reference (VREF) and two 30 uA column sinks (IB0 and IB1). Every output is set by one
-reference current IREF = VEB/R1 + dVEB/R2 (5.1 uA at tt), and no output is trimmed.
+reference current IREF = VEB/R1 + dVEB/R2 (5.1 uA at tt).
+
+Scope of this edition: the text, tables and curves below describe the IP before the trim of VRESET, with
+R0 one string of 53 units and no trim port, and every figure in them comes from the runs named beside it,
+all made on that circuit. The present IP also has a 5-bit trim of R0 (code 0 the untrimmed design),
+loaded over a serial port on a 1.8 V supply DVDD; its ports, the trim figures (LSB, steps, range,
+settling, serial write) and the whole-circuit figures with the trim in place are in the README, section
+2 (``.ci/run`` on a clean clone of 1dd9f2d, 2026-12-25, schematic with the reference core extracted). This
+datasheet has not yet been revised to them.
 
 Each regulator forms its reference vr = R x IREF across a string of resistor segments, filters it with
 2 MOhm and 50 pF, and closes its loop through a stack of equal PMOS diodes, each in its own n-well with

@@ -19,7 +19,8 @@ corner or condition, or the part can be damaged in use) or minor.
 
 The table gives one line a finding. Rows are those of signoff/cravix.toml unless a line names another
 configuration. Each is run by ``make check`` with ref_core extracted from its layout (capacitance only)
-and every other block as schematic, and their figures are in the README's results.
+and every other block as schematic, and their figures are in the README's results. The rows that cover
+T1-T5 were last met in ``.ci/run`` on a clean clone of 1dd9f2d (2026-12-25, README, section 2).
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +152,8 @@ and every other block as schematic, and their figures are in the README's result
      - blocking
      - benches hold clk low and send one burst only where a code must be loaded (tran with frame = 1);
        benches whose runs never clock the logic use a copy of the top level with the logic held in reset
-     - CI time of the whole run (README, section 2)
+     - CI time of the whole run (README, section 2): 81 min 46 s in the run of 1dd9f2d, against the
+       30-minute aim (Cravix design notes, section 2.44); the run time is not yet cut
    * - T4
      - AVDD up and dvdd ramping with rst_n already high: flops and shifter latches choose a random code
        (VRESET 2.59 to 2.80 V)
