@@ -399,6 +399,12 @@ successive-approximation trim on a behavioural VRESET(code), then the same with 
 trailing edges and a free-running clock. logic/run_tb.sh runs it and the reset test on the RTL and on the
 routed gates and sums their figures (row logic_bench: 0 failures; row logic_reset: 0 unknowns). The
 previous RTL gives 111 failures on it, the first write after power-up leaving code 0 among them.
+On the RTL, 0 holds only when csb and por_n leave x after time 0, as both benches have them (rst_n is
+high from time 0). The RTL clears count, frame and the sdo flops on a falling edge of enable and the code
+on a falling edge of reset_n, and a level held from time 0 gives no edge: a host that holds csb high from
+time 0 fails its first frame after reset (the write is not loaded and sdo is x), and resets held low from
+time 0 leave the code at x through reset and the first frame. The routed gates clear on the level and
+pass both.
 
 benches/blk_logic.sp runs the cell on transistors at dvdd through 1 Ohm, inputs through 50 Ohm with 2 ns
 edges: a write of 10110 (-10) at 20 MHz, a read-back, then a free-running 20 MHz clock with csb high,

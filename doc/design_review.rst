@@ -198,6 +198,11 @@ section 2).
      - serious
      - the gate opens on rst_n AND por_n AND NOT csb, for the frame only
      - rows iq_budget and iq_rst_low (iq bench with rst_n high and low, clk at 20 MHz, tt)
+   * - L4
+     - RTL clears on edges: csb high or resets low from time 0 lose the first frame or leave the code x
+     - minor
+     - documents state the condition; gates clear on level
+     - README rows logic_bench, logic_reset; two uncommitted tb_reset variants in Icarus
    * - CI2
      - CI took 62-82 minutes on 8 cores against its 30-minute aim, almost all of it in operating points
        that need gmin stepping (short, ib, loop, dc) and in fine-stepped transients (powerup, tran)
