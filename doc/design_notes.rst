@@ -404,7 +404,11 @@ high from time 0). The RTL clears count, frame and the sdo flops on a falling ed
 on a falling edge of reset_n, and a level held from time 0 gives no edge: a host that holds csb high from
 time 0 fails its first frame after reset (the write is not loaded and sdo is x), and resets held low from
 time 0 leave the code at x through reset and the first frame. The routed gates clear on the level and
-pass both.
+pass both. These cases come from two uncommitted copies of logic/tb_reset.sv run in Icarus on the RTL and
+on the routed gates of make netlists (2026-12-26): csb, rst_n and por_n high from time 0 with both resets
+pulsed low at 1 ns for 200 ns (RTL: sdo x in the first frame and the write not loaded), and rst_n and
+por_n low with csb high from time 0 (RTL: 58 unknowns); the gates gave 0 unknowns and loaded the write in
+both.
 
 benches/blk_logic.sp runs the cell on transistors at dvdd through 1 Ohm, inputs through 50 Ohm with 2 ns
 edges: a write of 10110 (-10) at 20 MHz, a read-back, then a free-running 20 MHz clock with csb high,

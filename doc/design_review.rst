@@ -202,7 +202,7 @@ section 2).
      - RTL clears on edges: csb high or resets low from time 0 lose the first frame or leave the code x
      - minor
      - documents state the condition; gates clear on level
-     - README rows logic_bench, logic_reset; two uncommitted tb_reset variants in Icarus
+     - two uncommitted tb_reset variants, Icarus, 2026-12-26 (Cravix design notes, section 1.15)
    * - CI2
      - CI took 62-82 minutes on 8 cores against its 30-minute aim, almost all of it in operating points
        that need gmin stepping (short, ib, loop, dc) and in fine-stepped transients (powerup, tran)

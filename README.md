@@ -104,8 +104,8 @@ The rows of the specification are listed first.
 | vreset_drift (stretch) | 50 ppm/C | 93.6 ppm/C (ss_cold) | 82.8-93.6 | missed (stretch) |
 | model_vreset: Verilog-A model against transistors, 0/27/70 C, 4.75/5.25 V, 0/1 mA | 10 mV | 0.23 mV (ss_cold) | 0.17-0.23 mV | met |
 | core_area (reported) | - | 6919 um2 | | reported |
-| logic_bench: failures of the trim logic's Icarus testbench (a mode-0 SPI host and a host with extra edges), on the RTL and the routed gates. On the RTL, 0 holds only when csb and por_n leave x after time 0, as in the bench: the RTL clears on edges, so a host that holds csb high from time 0 fails its first frame after reset, and resets held low from time 0 leave the code unknown. The routed gates, which clear on the level, pass both | 0 | 0 | | met |
-| logic_reset: outputs at x or z after reset in Icarus, RTL and routed gates. On the RTL, 0 holds only when csb and por_n leave x after time 0, as in the test; resets held low from time 0 leave the code at x through reset and the first frame, and csb held high from time 0 leaves sdo at x in the first frame. The routed gates pass both | 0 | 0 | | met |
+| logic_bench: failures of the trim logic's Icarus testbench (a mode-0 SPI host and a host with extra edges), on the RTL and the routed gates. On the RTL, 0 holds only when csb and por_n leave x after time 0, as in the bench: the RTL clears on edges, so a host that holds csb high from time 0 fails its first frame after reset, and resets held low from time 0 leave the code unknown. The routed gates, which clear on the level, pass both (two uncommitted variants of the reset test in Icarus, RTL and routed gates, 2026-12-26; Cravix design notes, section 1.15) | 0 | 0 | | met |
+| logic_reset: outputs at x or z after reset in Icarus, RTL and routed gates. On the RTL, 0 holds only when csb and por_n leave x after time 0, as in the test; resets held low from time 0 leave the code at x through reset and the first frame, and csb held high from time 0 leaves sdo at x in the first frame. The routed gates pass both (the same runs) | 0 | 0 | | met |
 | setup_slack_slow, setup_slack_fast: routed trim logic, stock flow, 5% derate, clk and csb | 0 ns | 4.51 ns (slow), 11.10 ns (fast) | | met |
 | hold_slack_slow, hold_slack_fast | 0 ns | 0.62 ns (slow), 0.12 ns (fast) | | met |
 | route_violations, flow_drc: detailed-route violations; DRC and antenna violations | 0 | 0, 0 | | met |
@@ -134,7 +134,7 @@ The rows and goals of the project's own configuration follow. Their bounds are t
 | trim_step_min, trim_step_max: every step against the LSB | 0.5-1.5 LSB | 1.0691-1.0751 LSB | met |
 | trim_range_low, trim_range_high: codes -16 and +15 against code 0 | -3.5 %, +3.5 % | -4.277 % and +4.011 % (ff_hot) | met |
 | trim_repeat: vr at code 0 repeated at the end of the count | 1 mV | 0.044 mV (ss_cold) | met |
-| trim_settle: vr 1 ms after a jump from -16 to +15 and back. VRESET itself follows a lower code only as fast as the diode divider's 2.9 uA discharges the 100 nF reservoir with no load (about 30 mV a millisecond; by that rate a write of -16 from code 0, about 115 mV, takes about 4 ms), because the pass device cannot sink; a trim search at no load must wait for it | 1 mV | 0.092 mV (ss_cold) | met |
+| trim_settle: vr 1 ms after a jump from -16 to +15 and back. VRESET itself follows a lower code only as fast as the diode divider's 2.9 uA discharges the 100 nF reservoir with no load (about 30 mV a millisecond; by that rate a write of -16 from code 0, about 115 mV, takes about 4 ms), because the pass device cannot sink; a trim search at no load must wait for it (rate from the schematic's counting trim bench, Cravix design notes, failure 2.42; the 4 ms is that rate applied, not a run) | 1 mV | 0.092 mV (ss_cold) | met |
 | trim_move: VRESET's move on a serial write of +6 through the pins (tran_frame) against six nominal LSBs | 0.8-1.2 | 1.0693-1.0774 | met |
 | iq_budget: the plan's budget for iq | 140 uA | 136.8 uA (tt) | met |
 | iq_rst_low: the same with rst_n held low and clk running | 140 uA | 136.8 uA (tt, dvdd 0.16 uA) | met |
