@@ -801,7 +801,7 @@ raised an IndexError. It now requires each wire exactly once, reports a missing 
 when an opened net reaches no other device in the copy.
 
 2.22 Error amplifier bias sinks at the narrow-width edge
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first 1 uA bias sinks were W=1 L=10 copies of the W=5 L=10 ncb diode. They gave 0.89 uA at tt,
 because the kit's narrow-width effect raises the threshold at W=1. Each amplifier's tail ran 15% low, its
