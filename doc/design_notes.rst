@@ -994,7 +994,7 @@ digits (10 uV on VRESET), and compose built the vector back from that list; the 
 elements for 33 values, so the steps read -13.7 to 86.7 LSB. A ">" in a .control expression was also
 taken as an output redirection. Fix: each result is copied into the const plot, which outlives the
 operating points' plots, at full precision, and the larger of two values is taken as
-(a + b + |a - b|)/2.
+``(a + b + abs(a - b))/2``.
 
 2.40 Trim operating points on the zero-current state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
